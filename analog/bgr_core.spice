@@ -1,0 +1,259 @@
+.subckt bgr_core VDD VSS vref vref_tap ptat ib_det ib_tm ib_heat c0 c1 c2 c3 c4 amp_out gate
+
+* PNP-LESS CORE
+* Q1 is 16 unit npn13G2 and Q2 is 128, each unit its own instance, so that the
+* kit's per-instance area mismatch averages out (one pair of single devices spreads
+* the slope by about ten codes sigma). Collectors tie to bases, so they sit at VBE.
+* Self-heating is off: at 34 nA a unit it is below 1 mK, and the kit's thermal node
+* stalls the solver near zero current.
+xq1_0 a a VSS VSS npn13G2 selft=0
+xq1_1 a a VSS VSS npn13G2 selft=0
+xq1_2 a a VSS VSS npn13G2 selft=0
+xq1_3 a a VSS VSS npn13G2 selft=0
+xq1_4 a a VSS VSS npn13G2 selft=0
+xq1_5 a a VSS VSS npn13G2 selft=0
+xq1_6 a a VSS VSS npn13G2 selft=0
+xq1_7 a a VSS VSS npn13G2 selft=0
+xq1_8 a a VSS VSS npn13G2 selft=0
+xq1_9 a a VSS VSS npn13G2 selft=0
+xq1_10 a a VSS VSS npn13G2 selft=0
+xq1_11 a a VSS VSS npn13G2 selft=0
+xq1_12 a a VSS VSS npn13G2 selft=0
+xq1_13 a a VSS VSS npn13G2 selft=0
+xq1_14 a a VSS VSS npn13G2 selft=0
+xq1_15 a a VSS VSS npn13G2 selft=0
+xq2_0 e2 e2 VSS VSS npn13G2 selft=0
+xq2_1 e2 e2 VSS VSS npn13G2 selft=0
+xq2_2 e2 e2 VSS VSS npn13G2 selft=0
+xq2_3 e2 e2 VSS VSS npn13G2 selft=0
+xq2_4 e2 e2 VSS VSS npn13G2 selft=0
+xq2_5 e2 e2 VSS VSS npn13G2 selft=0
+xq2_6 e2 e2 VSS VSS npn13G2 selft=0
+xq2_7 e2 e2 VSS VSS npn13G2 selft=0
+xq2_8 e2 e2 VSS VSS npn13G2 selft=0
+xq2_9 e2 e2 VSS VSS npn13G2 selft=0
+xq2_10 e2 e2 VSS VSS npn13G2 selft=0
+xq2_11 e2 e2 VSS VSS npn13G2 selft=0
+xq2_12 e2 e2 VSS VSS npn13G2 selft=0
+xq2_13 e2 e2 VSS VSS npn13G2 selft=0
+xq2_14 e2 e2 VSS VSS npn13G2 selft=0
+xq2_15 e2 e2 VSS VSS npn13G2 selft=0
+xq2_16 e2 e2 VSS VSS npn13G2 selft=0
+xq2_17 e2 e2 VSS VSS npn13G2 selft=0
+xq2_18 e2 e2 VSS VSS npn13G2 selft=0
+xq2_19 e2 e2 VSS VSS npn13G2 selft=0
+xq2_20 e2 e2 VSS VSS npn13G2 selft=0
+xq2_21 e2 e2 VSS VSS npn13G2 selft=0
+xq2_22 e2 e2 VSS VSS npn13G2 selft=0
+xq2_23 e2 e2 VSS VSS npn13G2 selft=0
+xq2_24 e2 e2 VSS VSS npn13G2 selft=0
+xq2_25 e2 e2 VSS VSS npn13G2 selft=0
+xq2_26 e2 e2 VSS VSS npn13G2 selft=0
+xq2_27 e2 e2 VSS VSS npn13G2 selft=0
+xq2_28 e2 e2 VSS VSS npn13G2 selft=0
+xq2_29 e2 e2 VSS VSS npn13G2 selft=0
+xq2_30 e2 e2 VSS VSS npn13G2 selft=0
+xq2_31 e2 e2 VSS VSS npn13G2 selft=0
+xq2_32 e2 e2 VSS VSS npn13G2 selft=0
+xq2_33 e2 e2 VSS VSS npn13G2 selft=0
+xq2_34 e2 e2 VSS VSS npn13G2 selft=0
+xq2_35 e2 e2 VSS VSS npn13G2 selft=0
+xq2_36 e2 e2 VSS VSS npn13G2 selft=0
+xq2_37 e2 e2 VSS VSS npn13G2 selft=0
+xq2_38 e2 e2 VSS VSS npn13G2 selft=0
+xq2_39 e2 e2 VSS VSS npn13G2 selft=0
+xq2_40 e2 e2 VSS VSS npn13G2 selft=0
+xq2_41 e2 e2 VSS VSS npn13G2 selft=0
+xq2_42 e2 e2 VSS VSS npn13G2 selft=0
+xq2_43 e2 e2 VSS VSS npn13G2 selft=0
+xq2_44 e2 e2 VSS VSS npn13G2 selft=0
+xq2_45 e2 e2 VSS VSS npn13G2 selft=0
+xq2_46 e2 e2 VSS VSS npn13G2 selft=0
+xq2_47 e2 e2 VSS VSS npn13G2 selft=0
+xq2_48 e2 e2 VSS VSS npn13G2 selft=0
+xq2_49 e2 e2 VSS VSS npn13G2 selft=0
+xq2_50 e2 e2 VSS VSS npn13G2 selft=0
+xq2_51 e2 e2 VSS VSS npn13G2 selft=0
+xq2_52 e2 e2 VSS VSS npn13G2 selft=0
+xq2_53 e2 e2 VSS VSS npn13G2 selft=0
+xq2_54 e2 e2 VSS VSS npn13G2 selft=0
+xq2_55 e2 e2 VSS VSS npn13G2 selft=0
+xq2_56 e2 e2 VSS VSS npn13G2 selft=0
+xq2_57 e2 e2 VSS VSS npn13G2 selft=0
+xq2_58 e2 e2 VSS VSS npn13G2 selft=0
+xq2_59 e2 e2 VSS VSS npn13G2 selft=0
+xq2_60 e2 e2 VSS VSS npn13G2 selft=0
+xq2_61 e2 e2 VSS VSS npn13G2 selft=0
+xq2_62 e2 e2 VSS VSS npn13G2 selft=0
+xq2_63 e2 e2 VSS VSS npn13G2 selft=0
+xq2_64 e2 e2 VSS VSS npn13G2 selft=0
+xq2_65 e2 e2 VSS VSS npn13G2 selft=0
+xq2_66 e2 e2 VSS VSS npn13G2 selft=0
+xq2_67 e2 e2 VSS VSS npn13G2 selft=0
+xq2_68 e2 e2 VSS VSS npn13G2 selft=0
+xq2_69 e2 e2 VSS VSS npn13G2 selft=0
+xq2_70 e2 e2 VSS VSS npn13G2 selft=0
+xq2_71 e2 e2 VSS VSS npn13G2 selft=0
+xq2_72 e2 e2 VSS VSS npn13G2 selft=0
+xq2_73 e2 e2 VSS VSS npn13G2 selft=0
+xq2_74 e2 e2 VSS VSS npn13G2 selft=0
+xq2_75 e2 e2 VSS VSS npn13G2 selft=0
+xq2_76 e2 e2 VSS VSS npn13G2 selft=0
+xq2_77 e2 e2 VSS VSS npn13G2 selft=0
+xq2_78 e2 e2 VSS VSS npn13G2 selft=0
+xq2_79 e2 e2 VSS VSS npn13G2 selft=0
+xq2_80 e2 e2 VSS VSS npn13G2 selft=0
+xq2_81 e2 e2 VSS VSS npn13G2 selft=0
+xq2_82 e2 e2 VSS VSS npn13G2 selft=0
+xq2_83 e2 e2 VSS VSS npn13G2 selft=0
+xq2_84 e2 e2 VSS VSS npn13G2 selft=0
+xq2_85 e2 e2 VSS VSS npn13G2 selft=0
+xq2_86 e2 e2 VSS VSS npn13G2 selft=0
+xq2_87 e2 e2 VSS VSS npn13G2 selft=0
+xq2_88 e2 e2 VSS VSS npn13G2 selft=0
+xq2_89 e2 e2 VSS VSS npn13G2 selft=0
+xq2_90 e2 e2 VSS VSS npn13G2 selft=0
+xq2_91 e2 e2 VSS VSS npn13G2 selft=0
+xq2_92 e2 e2 VSS VSS npn13G2 selft=0
+xq2_93 e2 e2 VSS VSS npn13G2 selft=0
+xq2_94 e2 e2 VSS VSS npn13G2 selft=0
+xq2_95 e2 e2 VSS VSS npn13G2 selft=0
+xq2_96 e2 e2 VSS VSS npn13G2 selft=0
+xq2_97 e2 e2 VSS VSS npn13G2 selft=0
+xq2_98 e2 e2 VSS VSS npn13G2 selft=0
+xq2_99 e2 e2 VSS VSS npn13G2 selft=0
+xq2_100 e2 e2 VSS VSS npn13G2 selft=0
+xq2_101 e2 e2 VSS VSS npn13G2 selft=0
+xq2_102 e2 e2 VSS VSS npn13G2 selft=0
+xq2_103 e2 e2 VSS VSS npn13G2 selft=0
+xq2_104 e2 e2 VSS VSS npn13G2 selft=0
+xq2_105 e2 e2 VSS VSS npn13G2 selft=0
+xq2_106 e2 e2 VSS VSS npn13G2 selft=0
+xq2_107 e2 e2 VSS VSS npn13G2 selft=0
+xq2_108 e2 e2 VSS VSS npn13G2 selft=0
+xq2_109 e2 e2 VSS VSS npn13G2 selft=0
+xq2_110 e2 e2 VSS VSS npn13G2 selft=0
+xq2_111 e2 e2 VSS VSS npn13G2 selft=0
+xq2_112 e2 e2 VSS VSS npn13G2 selft=0
+xq2_113 e2 e2 VSS VSS npn13G2 selft=0
+xq2_114 e2 e2 VSS VSS npn13G2 selft=0
+xq2_115 e2 e2 VSS VSS npn13G2 selft=0
+xq2_116 e2 e2 VSS VSS npn13G2 selft=0
+xq2_117 e2 e2 VSS VSS npn13G2 selft=0
+xq2_118 e2 e2 VSS VSS npn13G2 selft=0
+xq2_119 e2 e2 VSS VSS npn13G2 selft=0
+xq2_120 e2 e2 VSS VSS npn13G2 selft=0
+xq2_121 e2 e2 VSS VSS npn13G2 selft=0
+xq2_122 e2 e2 VSS VSS npn13G2 selft=0
+xq2_123 e2 e2 VSS VSS npn13G2 selft=0
+xq2_124 e2 e2 VSS VSS npn13G2 selft=0
+xq2_125 e2 e2 VSS VSS npn13G2 selft=0
+xq2_126 e2 e2 VSS VSS npn13G2 selft=0
+xq2_127 e2 e2 VSS VSS npn13G2 selft=0
+
+* R1, 100 kohm as four 24.7 kohm strips
+xr1_0 ptat r1_1 VSS rppd w=1u l=96u
+xr1_1 r1_1 r1_2 VSS rppd w=1u l=96u
+xr1_2 r1_2 r1_3 VSS rppd w=1u l=96u
+xr1_3 r1_3 e2 VSS rppd w=1u l=96u
+
+* R2a and R2b, the trimmed CTAT resistors
+xr2a a VSS c0 c1 c2 c3 c4 VSS trim_ladder
+xr2b ptat VSS c0 c1 c2 c3 c4 VSS trim_ladder
+
+* OUTPUT LEG
+* The output leg carries 1.25 times the core current into a 770 kohm R3, which keeps
+* VREF's time constant with its 20 pF load near 16 us for start-up.
+* R3 sets 1.2 V. The top strip is the detector tap, 110 ppm of R3, which cancels the
+* hold capacitor's TC over a 30 K heat step.
+xr3t vref vref_tap VSS rppd w=3u l=1u
+xr3_0 vref_tap r3_1 VSS rppd w=1u l=96u
+xr3_1 r3_1 r3_2 VSS rppd w=1u l=96u
+xr3_2 r3_2 r3_3 VSS rppd w=1u l=96u
+xr3_3 r3_3 r3_4 VSS rppd w=1u l=96u
+xr3_4 r3_4 r3_5 VSS rppd w=1u l=96u
+xr3_5 r3_5 r3_6 VSS rppd w=1u l=96u
+xr3_6 r3_6 r3_7 VSS rppd w=1u l=96u
+xr3_7 r3_7 r3_8 VSS rppd w=1u l=96u
+xr3_8 r3_8 r3_9 VSS rppd w=1u l=96u
+xr3_9 r3_9 r3_10 VSS rppd w=1u l=96u
+xr3_10 r3_10 r3_11 VSS rppd w=1u l=96u
+xr3_11 r3_11 r3_12 VSS rppd w=1u l=96u
+xr3_12 r3_12 r3_13 VSS rppd w=1u l=96u
+xr3_13 r3_13 r3_14 VSS rppd w=1u l=96u
+xr3_14 r3_14 r3_15 VSS rppd w=1u l=96u
+xr3_15 r3_15 r3_16 VSS rppd w=1u l=96u
+xr3_16 r3_16 r3_17 VSS rppd w=1u l=96u
+xr3_17 r3_17 r3_18 VSS rppd w=1u l=96u
+xr3_18 r3_18 r3_19 VSS rppd w=1u l=96u
+xr3_19 r3_19 r3_20 VSS rppd w=1u l=96u
+xr3_20 r3_20 r3_21 VSS rppd w=1u l=96u
+xr3_21 r3_21 r3_22 VSS rppd w=1u l=96u
+xr3_22 r3_22 r3_23 VSS rppd w=1u l=96u
+xr3_23 r3_23 r3_24 VSS rppd w=1u l=96u
+xr3_24 r3_24 r3_25 VSS rppd w=1u l=96u
+xr3_25 r3_25 r3_26 VSS rppd w=1u l=96u
+xr3_26 r3_26 r3_27 VSS rppd w=1u l=96u
+xr3_27 r3_27 r3_28 VSS rppd w=1u l=96u
+xr3_28 r3_28 r3_29 VSS rppd w=1u l=96u
+xr3_29 r3_29 r3_30 VSS rppd w=1u l=96u
+xr3_30 r3_30 r3_31 VSS rppd w=1u l=96u
+xr3_31 r3_31 VSS VSS rppd w=1u l=16u
+
+* MIRROR
+* 4u/10u keeps the legs in moderate inversion at 1.2 uA and matched to a few 0.1%
+xpm_a d_a gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_a a cas d_a VDD sg13_hv_pmos w=4u l=1u
+xpm_b d_b gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_b ptat cas d_b VDD sg13_hv_pmos w=4u l=1u
+xpm_o d_o gate VDD VDD sg13_hv_pmos w=5u l=10u
+xpc_o vref cas d_o VDD sg13_hv_pmos w=5u l=1u
+xpm_det d_det gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_det ib_det cas d_det VDD sg13_hv_pmos w=4u l=1u
+xpm_tm d_tm gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_tm ib_tm cas d_tm VDD sg13_hv_pmos w=4u l=1u
+xpm_heat d_heat gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_heat ib_heat cas d_heat VDD sg13_hv_pmos w=4u l=1u
+
+* BIAS
+* half-size legs, 0.6 uA each. The first has no cascode, since it makes the cascode bias.
+xpm_bias nb gate VDD VDD sg13_hv_pmos w=2u l=10u
+xnb1 nb nb VSS VSS sg13_hv_nmos w=2u l=10u
+xnb2 vbp nb VSS VSS sg13_hv_nmos w=2u l=10u
+xpb2 vbp vbp VDD VDD sg13_hv_pmos w=2u l=10u
+* narrow PMOS diode puts cas about 0.45 V below the mirror gate, enough Vds for the mirror
+xnb3 cas nb VSS VSS sg13_hv_nmos w=2u l=10u
+xpb3 cas cas VDD VDD sg13_hv_pmos w=1u l=10u
+
+* OP-AMP
+* PMOS pair for the 0.55 to 0.6 V input level, bulks on the tail
+xpt tail vbp VDD VDD sg13_hv_pmos w=2u l=10u
+xp1 o1 ptat tail tail sg13_hv_pmos w=8u l=8u
+xp2 d2 a tail tail sg13_hv_pmos w=8u l=8u
+xn3 d2 d2 VSS VSS sg13_hv_nmos w=2u l=8u
+xn4 o1 d2 VSS VSS sg13_hv_nmos w=2u l=8u
+* second stage, twice the load's W/L for zero systematic offset
+xn5 amp_out o1 VSS VSS sg13_hv_nmos w=4u l=8u
+xp6 amp_out vbp VDD VDD sg13_hv_pmos w=2u l=10u
+* Miller capacitor and nulling resistor
+xcc o1 cz cap_cmim w=36u l=36u
+xrz cz amp_out VSS rppd w=1u l=200u
+
+* START-UP
+* The weak PMOS stack (about 75 nA) pulls y up and turns xsu on while no mirror
+* current flows. An eighth-size replica leg pulls y down once the core runs.
+xpw0 w1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u
+xpw1 w2 VSS w1 VDD sg13_hv_pmos w=0.3u l=100u
+xpw2 w3 VSS w2 VDD sg13_hv_pmos w=0.3u l=100u
+xpw3 y VSS w3 VDD sg13_hv_pmos w=0.3u l=100u
+xpr sr gate VDD VDD sg13_hv_pmos w=0.5u l=10u
+xns1 sr sr VSS VSS sg13_hv_nmos w=2u l=10u
+xns2 y sr VSS VSS sg13_hv_nmos w=2u l=10u
+xsu gate y VSS VSS sg13_hv_nmos w=1u l=2u
+
+* WIRE LOADS
+xwg gate VSS cparasitic c=60f
+xwa a VSS cparasitic c=20f
+xwb ptat VSS cparasitic c=20f
+xwo vref VSS cparasitic c=40f
+.ends bgr_core

@@ -1,0 +1,163 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+ERRORS = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                    r"timestep too small|no such command|Unable to open input file|^Too (few|many) parameters",
+                    re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# NGSPICE OUTPUT
+
+def values(text):
+    """The lines 'name = number' of a log, last value of each name. A garbled number is an error."""
+    found = {}
+    for line in text.splitlines():
+        match = re.match(r"\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name, word = match[1].lower(), match[2]
+        if not re.fullmatch(NUMBER, word):
+            raise SimulationError(f"'{line.strip()}' has no number")
+        found[name] = float(word)
+    return found
+
+
+def errors(text):
+    return [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+
+
+def run(deck, folder, minutes=20):
+    """Run one deck in batch mode in its own folder and return its log; any error raises."""
+    folder = Path(folder)
+    log = folder / (Path(deck).stem + ".log")
+    try:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} ran out of its {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    if done.returncode != 0 or errors(text):
+        found = errors(text) or [f"exit code {done.returncode}"]
+        raise SimulationError(f"{deck}: {found[0]} (see {log})")
+    return text
+
+
+# SPICE HIERARCHY
+
+def subcircuits(text):
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt in a netlist, names in lower case."""
+    found, inside = {}, None
+    joined = re.sub(r"\n\+", " ", text)
+    for raw in joined.splitlines():
+        line = re.sub(r"[;$].*", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        words = [word for word in re.split(r"\s+", line) if "=" not in word and word.lower() != "params:"]
+        first = words[0].lower()
+        if first == ".subckt":
+            inside = words[1].lower()
+            found[inside] = ([word.lower() for word in words[2:]], [])
+        elif first.startswith(".ends"):
+            inside = None
+        elif inside and first[0] == "x":
+            found[inside][1].append((first, [word.lower() for word in words[1:-1]], words[-1].lower()))
+    return found
+
+
+def device_nodes(circuits, model, instance, nodes, kind, grounds=("0", "vss", "gnd")):
+    """Full ngspice node names (instance.sub.node) of every instance of kind below one instance of model."""
+    found = []
+    ports, elements = circuits[model]
+    mapping = dict(zip(ports, nodes))
+
+    def name(node):
+        if node in mapping:
+            return mapping[node]
+        return node if node in grounds else f"{instance}.{node}"
+
+    for child, child_nodes, child_model in elements:
+        full = [name(node) for node in child_nodes]
+        if child_model == kind:
+            found.append((f"{instance}.{child}", full))
+        elif child_model in circuits:
+            found += device_nodes(circuits, child_model, f"{instance}.{child}", full, kind, grounds)
+    return found
+
+
+# KIT FACTS
+
+def cmim_tc(pdk_root=None):
+    """TC1, TC2 and TNOM of the kit's MIM capacitor, read from its model card."""
+    root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = (root / "ihp-sg13g2/libs.tech/ngspice/models/capacitors_mod.lib").read_text()
+    card = re.search(r"\.model\s+cmim_core\s+C\s*\(([^)]*)\)", text, re.I)
+    if not card:
+        raise SimulationError("the kit's cmim_core card was not found")
+    fields = {key.upper(): float(value) for key, value in re.findall(rf"(\w+)=({NUMBER})", card[1])}
+    return fields["TC1"], fields["TC2"], fields["TNOM"]
+
+
+def cmim_ratio(cold, hot, tc=None):
+    """C(cold)/C(hot): the factor on a MIM capacitor's voltage when its charge is carried from cold to hot."""
+    tc1, tc2, tnom = tc or cmim_tc()
+
+    def scale(temp):
+        return 1 + tc1 * (temp - tnom) + tc2 * (temp - tnom) ** 2
+
+    return scale(cold) / scale(hot)
+
+
+# THERMAL RC
+
+R_TH = 100.0    # K/W
+TAU = 20e-3     # s
+
+
+def heat(rise, power, seconds, r_th=R_TH, tau=TAU):
+    """Die temperature above ambient after heating for seconds from rise."""
+    decay = math.exp(-seconds / tau)
+    return rise * decay + r_th * power * (1 - decay)
+
+
+def cool(rise, seconds, tau=TAU):
+    return rise * math.exp(-seconds / tau)
+
+
+def trim_ambient(temp, low=20.0, high=35.0):
+    return min(max(temp, low), high)
+
+
+# SIGN FLIP
+
+def flip_code(deltas):
+    """The first code, counting up from 0, whose VREF change over the heat step is negative.
+
+    deltas maps each code to VREF(hot) - VREF(cold). None when no code flips; every code must be there."""
+    codes = sorted(deltas)
+    if codes != list(range(len(codes))):
+        raise SimulationError(f"the sweep has codes {codes}, not 0 to {len(codes) - 1}")
+    for code in codes:
+        if not math.isfinite(deltas[code]):
+            raise SimulationError(f"code {code} has no VREF change")
+        if deltas[code] < 0:
+            return code
+    return None
+
+
+def mean_power(times, volts, amps, start, stop):
+    """Mean of volts * amps between start and stop, trapezoidal; amps as drawn from the supply."""
+    points = [(t, v * a) for t, v, a in zip(times, volts, amps) if start <= t <= stop]
+    if len(points) < 2:
+        raise SimulationError(f"fewer than two points between {start} and {stop} s")
+    area = sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
+    return area / (points[-1][0] - points[0][0])
