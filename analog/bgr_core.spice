@@ -201,7 +201,8 @@ xr3_30 r3_30 r3_31 VSS rppd w=1u l=96u
 xr3_31 r3_31 VSS VSS rppd w=1u l=16u
 
 * MIRROR
-* 4u/10u keeps the legs in moderate inversion at 1.2 uA and matched to a few 0.1%
+* 4u/10u keeps the legs in moderate inversion at 1.2 uA and matched to a few 0.1%.
+* The heater's leg is 0.8 of a leg, 1 uA, since the heater current scales with it.
 xpm_a d_a gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_a a cas d_a VDD sg13_hv_pmos w=4u l=1u
 xpm_b d_b gate VDD VDD sg13_hv_pmos w=4u l=10u
@@ -212,8 +213,8 @@ xpm_det d_det gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_det ib_det cas d_det VDD sg13_hv_pmos w=4u l=1u
 xpm_tm d_tm gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_tm ib_tm cas d_tm VDD sg13_hv_pmos w=4u l=1u
-xpm_heat d_heat gate VDD VDD sg13_hv_pmos w=4u l=10u
-xpc_heat ib_heat cas d_heat VDD sg13_hv_pmos w=4u l=1u
+xpm_heat d_heat gate VDD VDD sg13_hv_pmos w=3.2u l=10u
+xpc_heat ib_heat cas d_heat VDD sg13_hv_pmos w=3.2u l=1u
 
 * BIAS
 * half-size legs, 0.6 uA each. The first has no cascode, since it makes the cascode bias.

@@ -1,35 +1,53 @@
 .subckt slope_detector VDD VSS vref vref_tap ib det_en trk_top trk_bot az cmp slope_n hold
 
 * CONTROL DECODE
-* The sample switch opens on the first falling edge of the pair (trk_bot).
 xsmpn  VDD VSS trk_top trk_bot smp_b slope_detector_nand2
 xsmp   VDD VSS smp_b smp slope_detector_inv
+xtopb  VDD VSS trk_top top_b slope_detector_inv
+xtop   VDD VSS top_b top slope_detector_inv
 xenb   VDD VSS det_en en_b slope_detector_inv
-xazb   VDD VSS az az_b slope_detector_inv
-xcmpb  VDD VSS cmp cmp_b slope_detector_inv
+xrstb  VDD VSS az en_b rst_b slope_detector_nor2
+xrst   VDD VSS rst_b rst slope_detector_inv
+* The input switches move a few gate delays after cmp, so the storage nodes are
+* already released when inp leaves tapf.
+xcmp1  VDD VSS cmp cmp1 slope_detector_inv_slow
+xcmp2  VDD VSS cmp1 cmp2 slope_detector_inv_slow
+xcmpb  VDD VSS cmp2 cmp_b slope_detector_inv
 xcmpd  VDD VSS cmp_b cmp_d slope_detector_inv
-* input switches park the preamp inputs on vref_tap while the detector is off
-xpark  VDD VSS az en_b park_b slope_detector_nor2
-xparkp VDD VSS park_b park slope_detector_inv
-xtapon VDD VSS park cmp tapon_b slope_detector_nor2
 
 * SAMPLE AND HOLD
 xrf    vref filt VSS rppd w=0.5u l=400u b=0          ; 200k filter resistor
 xcf    filt VSS cap_cmim w=40u l=40u                 ; 2.4 pF keeps the switch's far side stiff
 xch    hold VSS cap_cmim w=115u l=115u               ; C_H, 20 pF
-* PMOS switch with its n-well on the filtered node, so no junction on hold sees more than the VREF change.
-xmsmp   filt smp_b hold filt sg13_hv_pmos w=0.6u l=0.45u
-xmsmpd  hold smp hold filt sg13_hv_pmos w=0.3u l=0.45u   ; half-size dummy
+* T switch. trk_bot opens the hold-side switch first and sets the sampling
+* instant while mid is still driven from filt. trk_top then opens the filter
+* side and parks mid on tapf, which equals the held value near the decision, so
+* the hold-side switch leaks with no voltage across it. Its n-well sits on tapf
+* for the same reason.
+xmsf    filt top_b mid tapf sg13_hv_pmos w=0.6u l=0.45u
+xmsg    tapf top mid tapf sg13_hv_pmos w=0.6u l=0.45u
+xmsmp   mid smp_b hold tapf sg13_hv_pmos w=0.6u l=0.45u
+xmsmpd  hold smp hold tapf sg13_hv_pmos w=0.3u l=0.45u   ; half-size dummy
 xwh    hold VSS cparasitic c=30f
 
+* TAP FILTER
+xrt    vref_tap tapr VSS rppd w=0.5u l=400u b=0      ; same filter as the hold side
+* tapf and its 20 pF leave vref_tap while the detector is idle, so VREF carries
+* only its own load at power-up. The switch closes in COOL, long before TRACK,
+* and floats tapf through HEAT, where it only biases the switch wells.
+xtapn  VDD VSS trk_top det_en tap_off slope_detector_nor2
+xmtap  tapr tap_off tapf tapf sg13_hv_pmos w=0.6u l=0.45u
+xct    tapf VSS cap_cmim w=115u l=115u               ; matches C_H, so the input switches kick both sides alike
+xwt    tapf VSS cparasitic c=30f
+
 * PREAMP INPUT SWITCHES
-* The hold side gets the compare switch plus a dummy sized to absorb its channel
-* charge less the half that the opening az switch leaves on inp.
-xmsap   vref_tap park_b inp filt sg13_hv_pmos w=0.6u l=0.45u
-xmscp   hold cmp_b inp filt sg13_hv_pmos w=0.6u l=0.45u
-xmscpd  inp cmp_d inp filt sg13_hv_pmos w=0.3u l=0.45u
-xmsan   vref_tap tapon_b inn filt sg13_hv_pmos w=0.6u l=0.45u
-xwt    vref_tap VSS cparasitic c=20f
+* inp stays on tapf except during cmp, so it never floats. The two switches
+* share the tapf well with opposite gate edges, so their well kicks cancel. The
+* dummy returns the channel charge that the compare switch takes from hold, and
+* its own well kick lands on filt, which no longer matters at that time.
+xmsap  tapf cmp_d inp tapf sg13_hv_pmos w=0.6u l=0.45u
+xmscp  hold cmp_b inp tapf sg13_hv_pmos w=0.6u l=0.45u
+xmscpd inp cmp_d inp filt sg13_hv_pmos w=0.6u l=0.45u
 
 * BIAS
 xmnen   ib det_en nb VSS sg13_hv_nmos w=2u l=0.45u
@@ -39,21 +57,22 @@ xmnpb   pb nb VSS VSS sg13_hv_nmos w=2u l=4u
 xmppb   pb pb VDD VDD sg13_hv_pmos w=2u l=2u
 xmpoff  pb det_en VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 xmpcm   vcm pb VDD VDD sg13_hv_pmos w=2u l=2u
-xmncm1  vcm vcm vcm1 VSS sg13_hv_nmos w=1u l=4u         ; two diodes put vcm near 1.2 V
+xmncm1  vcm vcm vcm1 VSS sg13_hv_nmos w=1u l=4u         ; two diodes put vcm near 2 V
 xmncm2  vcm1 vcm1 VSS VSS sg13_hv_nmos w=1u l=4u
 
 * PREAMP STAGE 1
 xmt1    s1 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2      ; 2 uA
 xm1a    o1a inp s1 s1 sg13_hv_pmos w=8u l=1u
-xm1b    o1b inn s1 s1 sg13_hv_pmos w=8u l=1u
-xr1a   o1a VSS VSS rppd w=0.5u l=980u b=0         ; 500k, gain about 12
+xm1b    o1b tapf s1 s1 sg13_hv_pmos w=8u l=1u
+xr1a   o1a VSS VSS rppd w=0.5u l=980u b=0         ; 500k
 xr1b   o1b VSS VSS rppd w=0.5u l=980u b=0
 
 * OFFSET STORAGE 1
+* The storage nodes are also held at vcm while the detector is off, so none floats.
 xc1a   o1a g2a cap_cmim w=8u l=8u
 xc1b   o1b g2b cap_cmim w=8u l=8u
-xmz1a   g2a az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
-xmz1b   g2b az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz1a   g2a rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz1b   g2b rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * PREAMP STAGE 2
 xmt2    s2 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2
@@ -65,8 +84,8 @@ xr2b   o2b VSS VSS rppd w=0.5u l=980u b=0
 * OFFSET STORAGE 2
 xc2a   o2a g3a cap_cmim w=8u l=8u
 xc2b   o2b g3b cap_cmim w=8u l=8u
-xmz2a   g3a az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
-xmz2b   g3b az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz2a   g3a rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz2b   g3b rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * PREAMP STAGE 3
 xmt3    s3 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2
@@ -78,16 +97,21 @@ xr3b   o3b VSS VSS rppd w=0.5u l=980u b=0
 * OFFSET STORAGE 3
 xc3a   o3a lp cap_cmim w=8u l=8u
 xc3b   o3b ln cap_cmim w=8u l=8u
-xmz3a   lp az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
-xmz3b   ln az vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz3a   lp rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
+xmz3b   ln rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * STROBE DELAY
-* The latch fires about 0.5 us after cmp rises, once the preamp has settled on the held sample.
-xrd    cmp_d dly VSS rppd w=0.5u l=1000u b=0
-xcd    dly VSS cap_cmim w=30u l=30u
-xd1    VDD VSS dly d1 slope_detector_inv
-xd2    VDD VSS d1 d2 slope_detector_inv
-xd3    VDD VSS d2 strobe_b slope_detector_inv
+* The latch fires about 0.4 us after cmp rises, once the preamp has settled on
+* the held sample. Loaded long-channel inverters give the delay with clean edges.
+xd1    VDD VSS cmp_d d1 slope_detector_inv_slow
+xcd1   d1 VSS cap_cmim w=20u l=20u
+xd2    VDD VSS d1 d2 slope_detector_inv_slow
+xcd2   d2 VSS cap_cmim w=20u l=20u
+xd3    VDD VSS d2 d3 slope_detector_inv_slow
+xcd3   d3 VSS cap_cmim w=20u l=20u
+xd4    VDD VSS d3 d4 slope_detector_inv_slow
+xcd4   d4 VSS cap_cmim w=20u l=20u
+xd5    VDD VSS d4 strobe_b slope_detector_inv
 
 * LATCH
 xmlt    lt strobe_b VDD VDD sg13_hv_pmos w=4u l=0.45u
@@ -113,6 +137,11 @@ xo2    VDD VSS q_b slope_n slope_detector_inv
 xmp     y a VDD VDD sg13_hv_pmos w=1u l=0.45u
 xmn     y a VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends slope_detector_inv
+
+.subckt slope_detector_inv_slow VDD VSS a y
+xmp     y a VDD VDD sg13_hv_pmos w=0.5u l=4u
+xmn     y a VSS VSS sg13_hv_nmos w=0.3u l=4u
+.ends slope_detector_inv_slow
 
 .subckt slope_detector_nand2 VDD VSS a b y
 xmpa    y a VDD VDD sg13_hv_pmos w=1u l=0.45u

@@ -4,8 +4,6 @@ kelvin-crest slope detector error, 100 ms hold, test mux attached
 * vref and vref_tap come from one source, the tap 110 ppm lower, each behind 800k.
 .param ktap = 110e-6
 .param vref0 = 1.2
-.param dv = 0
-.param vtest = 0
 .param thold = 100m
 .param tcool = 20u
 .param ttrack = {tcool + 256u}
@@ -20,6 +18,8 @@ kelvin-crest slope detector error, 100 ms hold, test mux attached
 .csparam vdd_c = {vdd}
 .csparam tend_c = {tend}
 .csparam tread_c = {tend - 20n}
+.csparam tstep1_c = {theat + 10u}
+.csparam tstep2_c = {theat + 15u}
 
 vsup vbench 0 {vdd}
 vdet vdd_det 0 {vdd}
@@ -27,7 +27,7 @@ vmux vdd_mux 0 {vdd}
 vlog vdd_log 0 {vddd}
 
 vbase vb 0 {vref0}
-vstep vs vb pwl(0 0 {theat + 10u} 0 {theat + 15u} {dv})
+vstep vs vb pwl(0 0 {theat + 10u} 0 {theat + 15u} 0)
 rref vs vref 800k
 cref vref 0 20p
 etap ts 0 vs 0 {1 - ktap}
@@ -43,7 +43,9 @@ xmtm ib_tm pref vbench vbench sg13_hv_pmos w=2u l=2u
 
 * CONTROLS
 * Level-shifter outputs, 5 ns edges behind 1k.
-vdeten den 0 pwl(0 0 {tcool} 0 {tcool + tr} {vdd} {theat} {vdd} {theat + tr} 0 {tsettle} 0 {tsettle + tr} {vdd} {tend} {vdd} {tend + tr} 0)
+* The extra corner 2 us before SETTLE is a breakpoint, so the solver meets the det_en
+* edge with short steps after the 100 ms hold.
+vdeten den 0 pwl(0 0 {tcool} 0 {tcool + tr} {vdd} {theat} {vdd} {theat + tr} 0 {tsettle - 2u} 0 {tsettle} 0 {tsettle + tr} {vdd} {tend} {vdd} {tend + tr} 0)
 vtrkbot tbot 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack + tr} 0)
 vtrktop ttop 0 pwl(0 {vdd} {ttrack + 1u} {vdd} {ttrack + 1u + tr} 0)
 vaz azs 0 pwl(0 0 {taz} 0 {taz + tr} {vdd} {tcmp} {vdd} {tcmp + tr} 0)
@@ -57,7 +59,7 @@ rcmp cmps cmp 1k
 * test mode off, TEST pulled to 0 or to VDD
 vtm tm 0 0
 vsel sel 0 0
-vtst tsrc 0 {vtest}
+vtst tsrc 0 dc 0
 rtst tsrc TEST 1k
 ctst TEST 0 100p
 
@@ -70,27 +72,30 @@ xmlp slope vdd_out vdd_log vdd_log sg13_hv_pmos w=1u l=0.45u
 xmln slope vdd_out 0 0 sg13_hv_nmos w=0.5u l=0.45u
 vout slope_n vdd_out 0
 
+* A shunt of 1e16 ohm on every node stops rare time-step failures while the
+* latch resolves a tiny input. It adds 0.12 fA on the hold node, well inside the droop budget.
+.option rshunt=1e16
+
 .control
-save v(slope_n) v(hold) i(vdet) i(vmux)
-let span = 1024e-6
+* Bisection on the vref step; alter keeps the circuit and its mismatch draw.
+save v(slope_n)
 let ideal = vref0_c * ktap_c / (1 - ktap_c)
 let worst = 0
 let case = 0
 while case < 2
   if case = 0
-    alterparam vtest = 0
+    alter vtst dc = 0
   else
-    alterparam vtest = $&vdd_c
+    alter vtst dc = $&vdd_c
   end
-  let low = ideal - span / 2
-  let high = ideal + span / 2
+  let low = ideal - 256e-6
+  let high = ideal + 256e-6
   let step = 0
-  while step < 10
+  while step < 8
     let mid = (low + high) / 2
-    alterparam dv = $&mid
-    reset
-    tran 200n $&tend_c 0 50u
-    meas tran slope find v(slope_n) at=$&tread_c
+    alter @vstep[pwl] = [ 0 0 $&tstep1_c 0 $&tstep2_c $&mid ]
+    tran 1m $&tread_c 0 1m
+    let slope = v(slope_n)[length(v(slope_n)) - 1]
     if slope > vdd_c / 2
       let low = mid
     else

@@ -13,11 +13,18 @@ ROOT = st.ROOT
 CELLS = ["bgr_core", "trim_ladder", "slope_detector", "heater_driver", "test_mux", "por", "level_up", "level_down"]
 
 # SEQUENCE, in 1 MHz clock cycles
-TRACK, HOLD, SETTLE, AZ, COMPARE = 256, 2, 32, 64, 1
+TRACK, HOLD, SETTLE, AZ, COMPARE, DECIDE = 256, 2, 32, 64, 1, 2
 T_WAIT = 80e-3                  # heat and cool time at WAIT = 00
-HEAT_TAIL = 50                  # cycles of HEAT simulated at each end
-PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7}
+TRACK_TAIL = 3                  # cycles of TRACK simulated after the tracking operating point
+HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater's ramp and its power
+HEAT_AVERAGE = 3                # us at the cool segment's end over which heater power is taken
+HEAT_END = 4                    # cycles of HEAT in the hot segment, which starts with the heater running
+WORKERS = 4                     # ngspice runs at once: the reference sweep's two, then cool and hot segments
+LOOKAHEAD = 3                   # cool segments run ahead of the last decided step
+PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
+SUPPLIES = ("0", "vdd", "vddd")
+CARRIED = "xdut.xdet."              # MIM capacitors whose charge crosses the temperature split; the others are driven
 VREF_LOAD = "20p"
 
 PINS = ["lad0", "lad1", "lad2", "lad3", "lad4", "heat_on", "heat_alive", "det_en", "trk_top", "trk_bot",
@@ -69,23 +76,37 @@ xbuf_tm tm_pin tm_src vddd 0 sg13g2_buf_1
 """
 
 
-def controller(vvp):
-    """The controller in d_cosim, its outputs through bridges and cell buffers into the macro's pins."""
-    outputs = " ".join(f"d_{pin}" for pin in ["lad4", "lad3", "lad2", "lad1", "lad0"] + PINS[5:])
-    bridged = " ".join(f"b_{pin}" for pin in ["lad4", "lad3", "lad2", "lad1", "lad0"] + PINS[5:])
+def controller(vvp, levels):
+    """The controller in d_cosim, its outputs through bridges and cell buffers into the macro's pins.
+
+    d_cosim drives its outputs low until its first event, so the operating point and the first nanoseconds would see
+    every control low. Each pin is therefore held at its loaded level for the first microsecond, before the first
+    clock edge can change any output, and the controller's own output takes over from then on."""
+    order = ["lad4", "lad3", "lad2", "lad1", "lad0"] + PINS[5:]
+    outputs = " ".join(f"d_{pin}" for pin in order)
+    handover = "\n".join(f"alive_{pin} [d_{pin} go] live_{pin} handover_and\n"
+                         f"aheld_{pin} [{'one' if levels[pin] else 'zero'} ~go] held_{pin} handover_and\n"
+                         f"apin_{pin} [live_{pin} held_{pin}] e_{pin} handover_or" for pin in order)
+    bridged = " ".join(f"e_{pin}" for pin in order)
+    analog = " ".join(f"b_{pin}" for pin in order)
     buffers = "\n".join(f"xbuf_{pin} {pin} b_{pin} vddd 0 sg13g2_buf_1" for pin in PINS)
     return f"""
-aclock 0 clk clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
+vclock clock 0 pulse 0 1.2 0.5u 1n 1n 0.499u 1u
+aclock [clock] [clk] logic_in
 vhigh pin_high 0 1.2
 vlow pin_low 0 0
 apins [pin_high pin_low] [one zero] logic_in
-.model logic_in adc_bridge in_low=0.4 in_high=0.8
+.model logic_in adc_bridge in_low=0.6 in_high=0.6
 aback [por_n_d slope_d] [por_digital slope_digital] logic_in
 actrl [clk por_digital one zero zero zero zero zero zero zero zero zero zero slope_digital]
 + [code4 code3 code2 code1 code0 slope done {outputs} phase3 phase2 phase1 phase0] trim_ctrl
 .model trim_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
-adac [{outputs}] [{bridged}] logic_out
+vgo go_source 0 pwl 0 0 0.99u 0 1u 1.2
+ago [go_source] [go] logic_in
+{handover}
+.model handover_and d_and rise_delay=1n fall_delay=1n
+.model handover_or d_or rise_delay=1n fall_delay=1n
+adac [{bridged}] [{analog}] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
 {buffers}
 """
@@ -111,7 +132,51 @@ def write_state(path, state):
 
 # RUNS
 
-def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, stop_us, ics, probes):
+def pin_levels(bits, high=()):
+    """The controller's pins as 0 or 1: the ladder bits, and the named controls high."""
+    return dict(zip(PINS[:5], bits)) | {pin: int(pin in high) for pin in PINS[5:]}
+
+
+def static_pins(levels):
+    """The controller's pins held by DC sources through cell buffers."""
+    return "\n".join(f"vsrc_{pin} src_{pin} 0 {{vddd*{levels[pin]}}}\nxbuf_{pin} {pin} src_{pin} vddd 0 sg13g2_buf_1"
+                     for pin in PINS)
+
+
+TRACKING = ("det_en", "trk_top", "trk_bot")
+HEATING = ("heat_on",)
+
+
+def code_bits(code):
+    return [(code >> bit) & 1 for bit in range(5)]
+
+
+def deck(title, header, cells, vdd, vddd, temp, body):
+    return "\n".join([title, at_temperature(header, temp), cells, f'.include "{ROOT}/analog/kelvin_crest.spice"',
+                      frame(vdd, vddd), body, ".option rshunt=1e15", ".end", ""])
+
+
+def operating_point(folder, name, header, cells, vdd, vddd, temp, pins, ics, guess):
+    """Every node voltage at the operating point with the controller's pins held, from the first point of a
+    1 ns transient: a plain operating point ignores .ic, and the hold node floats in HEAT. guess, the nodes of
+    a nearby point, starts the solver there."""
+    run = folder / name
+    run.mkdir(exist_ok=True)
+    write_spiceinit(run)
+    (run / "point.txt").unlink(missing_ok=True)
+    nodeset = "".join(f".nodeset v({node})={volts:.9f}\n" for node, volts in guess.items()
+                      if node not in ics and not node.startswith("src_"))
+    body = "\n".join([pins, "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items()), nodeset,
+                      ".control", "tran 0.1n 1n", "set wr_vecnames", "wrdata point.txt all", ".endc"])
+    (run / "point.sp").write_text(deck(f"kelvin-crest operating point {name}", header, cells, vdd, vddd, temp, body))
+    st.run(run / "point.sp", run)
+    nodes = st.first_row(run / "point.txt")
+    if "vref" not in nodes:
+        raise st.SimulationError(f"{run}: the operating point has no vref")
+    return nodes
+
+
+def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, stop_us, ics, probes):
     """One segment of a step: write the deck and the controller state, run, return the measures."""
     run = folder / name
     run.mkdir(exist_ok=True)
@@ -120,58 +185,57 @@ def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, stop_us,
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     write_state(run / "ctrl_state.in", state)
-    (run / "out").unlink(missing_ok=True)
-    measures = "\n".join(f".meas tran {key} find v({node}) at={stop_us}u" for key, node in probes.items())
-    deck = "\n".join([
-        f"kelvin-crest search segment {name}",
-        at_temperature(header, temp), cells,
-        f'.include "{ROOT}/analog/kelvin_crest.spice"',
-        frame(vdd, vddd), controller("./ctrl.vvp"),
-        "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items()),
-        measures,
-        f".meas tran heater_w avg par('-v(vdd_pin)*i(vsupply)') from={stop_us - 15}u to={stop_us}u",
+    (run / "ctrl_state.out").unlink(missing_ok=True)
+    body = "\n".join([
+        controller("./ctrl.vvp", levels),
+        "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items() if not node.startswith("src_")),
+        *(f".meas tran {key} find v({node}) at={stop_us - 0.01}u" for key, node in probes.items()),
+        f".meas tran heater_w avg par('-v(vdd_pin)*i(vsupply)') from={stop_us - HEAT_AVERAGE}u to={stop_us - 0.01}u",
         ".save v(vref) v(vdd_pin) i(vsupply) " + " ".join(f"v({node})" for node in probes.values()),
-        f".tran 0.1u {stop_us}u 0 0.5u",
-        ".end", ""])
-    (run / "segment.sp").write_text(deck)
-    text = st.run(run / "segment.sp", run)
-    found = st.values(text)
+        f".tran 0.1u {stop_us}u 0 0.5u"])
+    (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", header, cells, vdd, vddd, temp, body))
+    found = st.values(st.run(run / "segment.sp", run))
     missing = [key for key in probes if key.lower() not in found]
     if missing:
         raise st.SimulationError(f"{run}: no value for {missing[0]}")
     return found, read_state(run / "ctrl_state.out")
 
 
-def reference(folder, header, cells, vdd, vddd, ambient):
-    """VREF at ambient and ambient + 30 K for every code, from operating points of the same macro."""
-    run = folder / "reference"
+def reference_part(folder, name, header, cells, vdd, vddd, ambient, codes):
+    run = folder / name
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
-    drives = "\n".join(f"vsrc_{pin} src_{pin} 0 {{{vddd}*b{index}}}\nxbuf_{pin} {pin} src_{pin} vddd 0 sg13g2_buf_1"
-                       for index, pin in enumerate(PINS[:5]))
-    idle = "\n".join(f"vsrc_{pin} src_{pin} 0 0\nxbuf_{pin} {pin} src_{pin} vddd 0 sg13g2_buf_1" for pin in PINS[5:])
     loop = []
-    for code in range(32):
+    for code in codes:
         loop += [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5)] + ["reset"]
         for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP)):
-            loop += [f"set temp = {temp:.4f}", "op", f"echo vref_{code}_{tag} = $&v(vref)"]
-    deck = "\n".join([
-        "kelvin-crest reference sweep of VREF against code and temperature",
-        at_temperature(header, ambient), cells,
-        f'.include "{ROOT}/analog/kelvin_crest.spice"',
-        frame(vdd, vddd),
-        ".param " + " ".join(f"b{bit}=0" for bit in range(5)),
-        drives, idle,
-        ".control", *loop, ".endc", ".end", ""])
-    (run / "reference.sp").write_text(deck)
-    found = st.values(st.run(run / "reference.sp", run))
-    deltas, levels = {}, {}
-    for code in range(32):
-        cold, hot = found.get(f"vref_{code}_cold"), found.get(f"vref_{code}_hot")
-        if cold is None or hot is None:
-            raise st.SimulationError(f"the reference sweep has no VREF for code {code}")
-        deltas[code], levels[code] = hot - cold, cold
-    return deltas, levels
+            loop += [f"set temp = {temp:.4f}", "op", f"let vref_{code}_{tag} = v(vref)", f"print vref_{code}_{tag}"]
+    pins = static_pins(pin_levels([f"b{bit}" for bit in range(5)], ("trk_top", "trk_bot")))
+    body = "\n".join([".param " + " ".join(f"b{bit}=0" for bit in range(5)), pins, ".control", *loop, ".endc"])
+    (run / "reference.sp").write_text(deck("kelvin-crest reference sweep of VREF against code and temperature",
+                                           header, cells, vdd, vddd, ambient, body))
+    return st.values(st.run(run / "reference.sp", run))
+
+
+def reference(folder, header, cells, vdd, vddd, ambient, pool):
+    """VREF at ambient and ambient + 30 K for every code, from operating points of the same macro with the track
+    switches closed, in two runs side by side. Returns a function that waits for them."""
+    halves = [pool.submit(reference_part, folder, f"reference{part}", header, cells, vdd, vddd, ambient,
+                          range(16 * part, 16 * part + 16)) for part in (0, 1)]
+
+    def result():
+        found = {}
+        for half in halves:
+            found |= half.result()
+        deltas, levels = {}, {}
+        for code in range(32):
+            cold, hot = found.get(f"vref_{code}_cold"), found.get(f"vref_{code}_hot")
+            if cold is None or hot is None:
+                raise st.SimulationError(f"the reference sweep has no VREF for code {code}")
+            deltas[code], levels[code] = hot - cold, cold
+        return deltas, levels
+
+    return result
 
 
 def hold_nodes(cells):
@@ -184,50 +248,100 @@ def hold_nodes(cells):
     return st.device_nodes(circuits, "kelvin_crest", "xdut", nodes, "cap_cmim")
 
 
-def search(folder, header, cells, vdd, vddd, ambient, vvp, log):
-    capacitors = hold_nodes(cells)
-    probes = {}
-    for index, (_, plates) in enumerate(capacitors):
-        for side, node in zip("pm", plates):
-            if node != "0":
-                probes[f"cap{index}{side}"] = node
-    probes["vref_end"] = "vref"
-    tc = st.cmim_tc()
+class Search:
+    """The closed-loop search, step by step, with cool segments run ahead of the hot ones.
 
-    state = {"phase": PHASE["track"], "count": TRACK - 1, "search_code": 0, "busy": 1}
-    rise, steps, power = 0.0, 0, []
-    while True:
-        steps += 1
-        code = state.get("search_code", 0)
-        cold = ambient + rise
-        start = time.time()
-        found, after = transient(folder, f"step{steps:02d}_cool", header, cells, vdd, vddd, cold, vvp, state,
-                                 TRACK + HOLD + HEAT_TAIL, {}, probes)
+    The controller alone decides each step. A cool segment that ran ahead on the guess that the code steps up is
+    used only if the controller's state after the hot segment is that step up; any other state that is not DONE
+    fails the bench."""
+
+    KEPT = ("search_code", "test_step", "code", "done", "force_code", "wait_latched", "en_sync", "tm_sync")
+
+    def __init__(self, folder, header, cells, vdd, vddd, ambient, vvp, pool, log):
+        self.folder, self.header, self.cells, self.vdd, self.vddd = folder, header, cells, vdd, vddd
+        self.ambient, self.vvp, self.pool, self.log = ambient, vvp, pool, log
+        self.capacitors = hold_nodes(cells)
+        self.probes = {"vref_end": "vref"}
+        for index, (_, plates) in enumerate(self.capacitors):
+            for side, node in zip("pm", plates):
+                if node not in SUPPLIES or side == "m" and node != "0":
+                    self.probes[f"cap{index}{side}"] = node
+        self.tc = st.cmim_tc()
+
+    def cool(self, step, rise, state, guess):
+        """TRACK's last cycles, HOLD and the start of HEAT, from the tracking operating point at the step's code."""
+        name = f"step{step:02d}_cool"
+        temp = self.ambient + rise
+        levels = pin_levels(code_bits(state["search_code"]), TRACKING)
+        nodes = operating_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
+                                static_pins(levels), {}, guess)
+        state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
+        found, after = transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp, self.vvp,
+                                 state, levels, TRACK_TAIL + HOLD + HEAT_START, nodes, self.probes)
         if after["phase"] != PHASE["heat"]:
-            raise st.SimulationError(f"step {steps}: the cool segment ended in phase {after['phase']}, not HEAT")
-        power.append(found["heater_w"])
-        rise = st.heat(rise, found["heater_w"], T_WAIT)
-        hot = ambient + rise
-        ratio = st.cmim_ratio(cold, hot, tc)
-        ics = {"vref": found["vref_end"]}
-        for index, (_, plates) in enumerate(capacitors):
-            plus = found[f"cap{index}p"]
-            minus = found.get(f"cap{index}m", 0.0)
-            ics[plates[0]] = minus + ratio * (plus - minus)
-            if plates[1] != "0":
-                ics[plates[1]] = minus
-        after["count"] = HEAT_TAIL - 1
-        found, after = transient(folder, f"step{steps:02d}_hot", header, cells, vdd, vddd, hot, vvp, after,
-                                 HEAT_TAIL + SETTLE + AZ + COMPARE + 4, ics, {"vref_end": "vref"})
-        log(f"step {steps}: code {code}, {cold:.2f} to {hot:.2f} C, heater {power[-1] * 1e3:.1f} mW, "
-            f"slope {after.get('slope')}, done {after.get('done')}, {time.time() - start:.0f} s")
-        if after.get("done"):
-            return after, steps, power
-        if after["phase"] != PHASE["cool"] or steps >= 32:
-            raise st.SimulationError(f"step {steps}: the controller went to phase {after['phase']}, neither COOL nor done")
-        rise = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + TRACK) * 1e-6)
-        after["phase"], after["count"] = PHASE["track"], TRACK - 1
-        state = after
+            raise st.SimulationError(f"step {step}: the cool segment ended in phase {after['phase']}, not HEAT")
+        return temp, found, after, nodes
+
+    def hot(self, step, cold, rise, found, after, guess):
+        """The end of HEAT, SETTLE, AZ, COMPARE and DECIDE, from the heating operating point at the hot temperature
+        with each MIM capacitor's charge carried over from the cool segment."""
+        name = f"step{step:02d}_hot"
+        hot = self.ambient + rise
+        ratio = st.cmim_ratio(cold, hot, self.tc)
+        carried = {}
+        for index, (device, plates) in enumerate(self.capacitors):
+            if not device.startswith(CARRIED):
+                continue
+            plus, minus = found[f"cap{index}p"], found.get(f"cap{index}m", 0.0)
+            carried[plates[0]] = minus + ratio * (plus - minus)
+            if plates[1] not in SUPPLIES:
+                carried[plates[1]] = minus
+        levels = pin_levels(code_bits(after["search_code"]), HEATING)
+        nodes = operating_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, hot,
+                                static_pins(levels), carried, guess)
+        state = after | {"count": HEAT_END - 1}
+        return transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, hot, self.vvp, state,
+                         levels, HEAT_END + SETTLE + AZ + COMPARE + DECIDE + 4, nodes | carried, {"vref_end": "vref"})
+
+    def run(self, start):
+        """Steps until DONE. Cool segments run ahead on the guess that the code steps up, LOOKAHEAD steps at most
+        beyond the last decided one, and each hot segment starts as soon as its cool segment ends."""
+        cooling, heating, rises, guesses, power = {}, {}, {1: 0.0}, {1: start}, {}
+        cooling[1] = self.pool.submit(self.cool, 1, 0.0, start, {})
+        step, decided, began = 1, 0, time.time()
+        while True:
+            if step in cooling and step - decided <= LOOKAHEAD:
+                cold, found, after, nodes = cooling.pop(step).result()
+                power[step] = found["heater_w"]
+                rise = st.heat(rises[step], found["heater_w"], T_WAIT)
+                heating[step] = (cold, rise, self.pool.submit(self.hot, step, cold, rise, found, after, nodes))
+                if after["search_code"] < 31:
+                    rises[step + 1] = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
+                    guesses[step + 1] = after | {"search_code": after["search_code"] + 1, "slope": 1}
+                    cooling[step + 1] = self.pool.submit(self.cool, step + 1, rises[step + 1], guesses[step + 1], nodes)
+                step += 1
+                continue
+            decided += 1
+            cold, rise, future = heating.pop(decided)
+            _, final = future.result()
+            self.log(f"step {decided}: code {guesses[decided]['search_code']}, {cold:.2f} to {self.ambient + rise:.2f} C, "
+                     f"heater {power[decided] * 1e3:.1f} mW, slope {final.get('slope')}, done {final.get('done')}, "
+                     f"{time.time() - began:.0f} s from the start")
+            if final.get("done"):
+                for _, _, other in heating.values():
+                    other.cancel()
+                for other in cooling.values():
+                    other.cancel()
+                return final, decided, [power[key] for key in sorted(power) if key <= decided]
+            if final["phase"] != PHASE["cool"] or decided >= 32:
+                raise st.SimulationError(f"step {decided}: the controller went to phase {final['phase']}, "
+                                         "neither COOL nor done")
+            if decided + 1 not in guesses:
+                raise st.SimulationError(f"step {decided}: code 31 with a positive slope did not end the search")
+            differs = [key for key in self.KEPT if final.get(key) != guesses[decided + 1].get(key)]
+            if differs:
+                raise st.SimulationError(f"step {decided}: the controller's next state differs from a step up in "
+                                         f"{differs}")
 
 
 def build_controller(folder):
@@ -239,8 +353,7 @@ def build_controller(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="closed-loop self-trim search on transistors")
-    parser.parse_args()
+    argparse.ArgumentParser(description="closed-loop self-trim search on transistors").parse_args()
     folder, header, cells, vdd, vddd, temp = setting()
     ambient = st.trim_ambient(temp)
     vvp = build_controller(folder)
@@ -249,19 +362,21 @@ def main():
     def log(line):
         print(line, file=sys.stderr, flush=True)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        sweep = pool.submit(reference, folder, header, cells, vdd, vddd, ambient)
-        final, steps, power = search(folder, header, cells, vdd, vddd, ambient, vvp, log)
-        deltas, levels = sweep.result()
+    start = {"phase": PHASE["track"], "count": TRACK - 1, "search_code": 0, "test_step": 0, "code": 16, "done": 0,
+             "slope": 0, "force_code": 16, "wait_latched": 0, "en_meta": 1, "en_sync": 1, "tm_sync": 0}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        sweep = reference(folder, header, cells, vdd, vddd, ambient, pool)
+        final, steps, power = Search(folder, header, cells, vdd, vddd, ambient, vvp, pool, log).run(start)
+        deltas, levels = sweep()
 
     flip = st.flip_code(deltas)
-    landed = final["code"]
+    flip = 32 if flip is None else flip
     for code in range(32):
         log(f"code {code:2d}: VREF {levels[code]:.6f} V, change over the heat step {deltas[code] * 1e6:+8.1f} uV")
-    print(f"reference_code = {flip if flip is not None else 32}")
-    print(f"landed_code = {landed}")
-    print(f"landed_slope = {final.get('slope')}")
-    print(f"code_error = {landed - (flip if flip is not None else 32)}")
+    print(f"reference_code = {flip}")
+    print(f"landed_code = {final['code']}")
+    print(f"landed_slope = {final['slope']}")
+    print(f"code_error = {final['code'] - flip}")
     print(f"heater_w = {sum(power) / len(power):.6f}")
     print(f"steps = {steps}")
     print(f"ambient_c = {ambient}")

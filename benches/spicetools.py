@@ -161,3 +161,20 @@ def mean_power(times, volts, amps, start, stop):
         raise SimulationError(f"fewer than two points between {start} and {stop} s")
     area = sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
     return area / (points[-1][0] - points[0][0])
+
+
+def first_row(path):
+    """{node: volts} of the first row of an ngspice wrdata file written with wr_vecnames."""
+    lines = Path(path).read_text().splitlines()
+    if len(lines) < 2:
+        raise SimulationError(f"{path} has no data")
+    names, words = lines[0].split(), lines[1].split()
+    if len(names) != len(words):
+        raise SimulationError(f"{path}: {len(names)} names but {len(words)} values")
+    found = {}
+    for name, word in zip(names, words):
+        if not re.fullmatch(NUMBER, word):
+            raise SimulationError(f"{path}: '{word}' is not a number")
+        if name != "time" and "#" not in name:
+            found[name.lower()] = float(word)
+    return found

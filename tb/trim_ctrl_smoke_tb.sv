@@ -75,13 +75,12 @@ module trim_ctrl_smoke_tb;
     check("en low keeps code and done", code == 5'd7 && done && lad == 5'd7);
 
     if (failures == 0) $display("PASS trim_ctrl smoke");
-    else $display("FAIL trim_ctrl smoke, %0d failures", failures);
+    else $fatal(1, "FAIL trim_ctrl smoke, %0d failures", failures);
     $finish;
   end
 
   initial begin
-    #20_000_000 $display("FAIL timeout");
-    $finish;
+    #20_000_000 $fatal(1, "FAIL timeout");
   end
 
 endmodule

@@ -115,3 +115,24 @@ def test_cmim_nodes_through_the_hierarchy():
     circuits = st.subcircuits(NETLIST)
     found = st.device_nodes(circuits, "top", "xdut", ["n1", "n2", "0"], "cap_cmim")
     assert sorted(found) == [("xdut.xc1", ["xdut.mid", "0"]), ("xdut.xin.xc2", ["n1", "xdut.xin.hold"])]
+
+
+# WRDATA
+
+def test_first_row_takes_nodes_of_the_first_point(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" time a b time vdd#branch\n 0 1.0 0.3 0 -7e-4\n 1e-9 1.0 0.47 1e-9 -5e-4\n")
+    assert st.first_row(path) == {"a": 1.0, "b": 0.3}
+
+
+def test_first_row_refuses_short_or_garbled(tmp_path):
+    path = tmp_path / "point.txt"
+    path.write_text(" time a b\n")
+    with pytest.raises(st.SimulationError):
+        st.first_row(path)
+    path.write_text(" time a b\n 0 1.0\n")
+    with pytest.raises(st.SimulationError):
+        st.first_row(path)
+    path.write_text(" time a b\n 0 1.0 x\n")
+    with pytest.raises(st.SimulationError):
+        st.first_row(path)

@@ -18,13 +18,16 @@ vvddd vddd 0 1.2
 vpor_hv por_n_hv 0 3.3
 
 * CONTROLLER INPUTS
-aclock 0 clk clock
-.model clock d_osc cntl_array=[-1 1] freq_array=[1Meg 1Meg] duty_cycle=0.5 init_phase=0
+* The clock is a pulse source read through an adc bridge, so each edge is
+* an analog breakpoint. A d_osc clock let the analog step run past the edge,
+* and the run then stopped with 'timestep too small' when cmp rose.
+vclock clock 0 pulse 0 1.2 0.5u 1n 1n 0.499u 1u
+aclock [clock] [clk] logic_in
 
 vhigh pin_high 0 1.2
 vlow pin_low 0 0
 apins [pin_high pin_low] [one zero] logic_in
-.model logic_in adc_bridge in_low=0.4 in_high=0.8
+.model logic_in adc_bridge in_low=0.6 in_high=0.6
 
 * CONTROLLER
 * pins: clk por_n en trim_start wait_sel[1:0] tm code_force[4:0] step slope_in

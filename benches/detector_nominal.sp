@@ -1,0 +1,100 @@
+kelvin-crest slope detector error at typical, no mismatch, 100 ms hold
+
+* CORE STAND-IN
+* vref and vref_tap come from one source, the tap 110 ppm lower, each behind 800k.
+.param ktap = 110e-6
+.param vref0 = 1.2
+.param thold = 100m
+.param tcool = 20u
+.param ttrack = {tcool + 256u}
+.param theat = {ttrack + 2u}
+.param tsettle = {theat + thold}
+.param taz = {tsettle + 32u}
+.param tcmp = {taz + 64u}
+.param tend = {tcmp + 1u}
+.param tr = 5n
+.csparam vref0_c = {vref0}
+.csparam ktap_c = {ktap}
+.csparam vdd_c = {vdd}
+.csparam tend_c = {tend}
+.csparam tread_c = {tend - 20n}
+.csparam tstep1_c = {theat + 10u}
+.csparam tstep2_c = {theat + 15u}
+
+vsup vbench 0 {vdd}
+vdet vdd_det 0 {vdd}
+vmux vdd_mux 0 {vdd}
+vlog vdd_log 0 {vddd}
+
+vbase vb 0 {vref0}
+vstep vs vb pwl(0 0 {theat + 10u} 0 {theat + 15u} 0)
+rref vs vref 800k
+cref vref 0 20p
+etap ts 0 vs 0 {1 - ktap}
+rtap ts vref_tap 800k
+ctap vref_tap 0 0.5p
+vptat ptat 0 0.7
+
+* bias sources of the core, cascoded PMOS mirrors that saturate at VDD when unused
+iref pref 0 2u
+xmref pref pref vbench vbench sg13_hv_pmos w=4u l=2u
+xmdet ib_det pref vbench vbench sg13_hv_pmos w=2u l=2u
+xmtm ib_tm pref vbench vbench sg13_hv_pmos w=2u l=2u
+
+* CONTROLS
+* Level-shifter outputs, 5 ns edges behind 1k.
+vdeten den 0 pwl(0 0 {tcool} 0 {tcool + tr} {vdd} {theat} {vdd} {theat + tr} 0 {tsettle} 0 {tsettle + tr} {vdd} {tend} {vdd} {tend + tr} 0)
+vtrkbot tbot 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack + tr} 0)
+vtrktop ttop 0 pwl(0 {vdd} {ttrack + 1u} {vdd} {ttrack + 1u + tr} 0)
+vaz azs 0 pwl(0 0 {taz} 0 {taz + tr} {vdd} {tcmp} {vdd} {tcmp + tr} 0)
+vcmp cmps 0 pwl(0 0 {tcmp} 0 {tcmp + tr} {vdd} {tend} {vdd} {tend + tr} 0)
+rdeten den det_en 1k
+rtrkbot tbot trk_bot 1k
+rtrktop ttop trk_top 1k
+raz azs az 1k
+rcmp cmps cmp 1k
+
+* test mode off, TEST pulled to 0 or to VDD
+vtm tm 0 0
+vsel sel 0 0
+vtst tsrc 0 dc 0
+rtst tsrc TEST 1k
+ctst TEST 0 100p
+
+* DEVICE UNDER TEST
+xdet vdd_det 0 vref vref_tap ib_det det_en trk_top trk_bot az cmp slope_n hold slope_detector
+xmux vdd_mux 0 tm sel sel sel vref hold ptat ib_tm TEST test_mux
+
+* level_down input as the load on slope_n
+xmlp slope vdd_out vdd_log vdd_log sg13_hv_pmos w=1u l=0.45u
+xmln slope vdd_out 0 0 sg13_hv_nmos w=0.5u l=0.45u
+vout slope_n vdd_out 0
+
+* A shunt of 1e16 ohm on every node stops rare time-step failures while the
+* latch resolves a tiny input. It adds 0.12 fA on the hold node, well inside the droop budget.
+.option rshunt=1e16
+
+.control
+* Bisection on the vref step; alter keeps the circuit and its mismatch draw.
+save v(slope_n)
+let ideal = vref0_c * ktap_c / (1 - ktap_c)
+let low = ideal - 256e-6
+let high = ideal + 256e-6
+let step = 0
+while step < 8
+  let mid = (low + high) / 2
+  alter @vstep[pwl] = [ 0 0 $&tstep1_c 0 $&tstep2_c $&mid ]
+  tran 1m $&tread_c 0 1m
+  let slope = v(slope_n)[length(v(slope_n)) - 1]
+  if slope > vdd_c / 2
+    let low = mid
+  else
+    let high = mid
+  end
+  let step = step + 1
+end
+let error = abs((low + high) / 2 - ideal) * 1e6
+echo error_uv = $&error
+.endc
+
+.end
