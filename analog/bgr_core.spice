@@ -162,11 +162,12 @@ xr2a a VSS c0 c1 c2 c3 c4 VSS trim_ladder
 xr2b ptat VSS c0 c1 c2 c3 c4 VSS trim_ladder
 
 * OUTPUT LEG
-* The output leg carries 1.25 times the core current into a 770 kohm R3, which keeps
-* VREF's time constant with its 20 pF load near 16 us for start-up.
-* R3 sets 1.2 V. The top strip is the detector tap, 110 ppm of R3, which cancels the
-* hold capacitor's TC over a 30 K heat step.
-xr3t vref vref_tap VSS rppd w=3u l=1u
+* The output leg is three unit legs into a 321 kohm R3. VREF charges its 20 pF pin
+* load and the detector's filters at start-up, and the lower R3 keeps that within 1 %
+* 100 us after a 10 us ramp. Unit devices keep the ratio's TC off VREF's slope.
+* R3 sets 1.2 V. The top strip is the detector tap, 36 ohm or 110 ppm of R3, which
+* cancels the hold capacitor's TC over a 30 K heat step.
+xr3t vref vref_tap VSS rppd w=7u l=0.7u
 xr3_0 vref_tap r3_1 VSS rppd w=1u l=96u
 xr3_1 r3_1 r3_2 VSS rppd w=1u l=96u
 xr3_2 r3_2 r3_3 VSS rppd w=1u l=96u
@@ -179,26 +180,7 @@ xr3_8 r3_8 r3_9 VSS rppd w=1u l=96u
 xr3_9 r3_9 r3_10 VSS rppd w=1u l=96u
 xr3_10 r3_10 r3_11 VSS rppd w=1u l=96u
 xr3_11 r3_11 r3_12 VSS rppd w=1u l=96u
-xr3_12 r3_12 r3_13 VSS rppd w=1u l=96u
-xr3_13 r3_13 r3_14 VSS rppd w=1u l=96u
-xr3_14 r3_14 r3_15 VSS rppd w=1u l=96u
-xr3_15 r3_15 r3_16 VSS rppd w=1u l=96u
-xr3_16 r3_16 r3_17 VSS rppd w=1u l=96u
-xr3_17 r3_17 r3_18 VSS rppd w=1u l=96u
-xr3_18 r3_18 r3_19 VSS rppd w=1u l=96u
-xr3_19 r3_19 r3_20 VSS rppd w=1u l=96u
-xr3_20 r3_20 r3_21 VSS rppd w=1u l=96u
-xr3_21 r3_21 r3_22 VSS rppd w=1u l=96u
-xr3_22 r3_22 r3_23 VSS rppd w=1u l=96u
-xr3_23 r3_23 r3_24 VSS rppd w=1u l=96u
-xr3_24 r3_24 r3_25 VSS rppd w=1u l=96u
-xr3_25 r3_25 r3_26 VSS rppd w=1u l=96u
-xr3_26 r3_26 r3_27 VSS rppd w=1u l=96u
-xr3_27 r3_27 r3_28 VSS rppd w=1u l=96u
-xr3_28 r3_28 r3_29 VSS rppd w=1u l=96u
-xr3_29 r3_29 r3_30 VSS rppd w=1u l=96u
-xr3_30 r3_30 r3_31 VSS rppd w=1u l=96u
-xr3_31 r3_31 VSS VSS rppd w=1u l=16u
+xr3_12 r3_12 VSS VSS rppd w=1u l=96u
 
 * MIRROR
 * 4u/10u keeps the legs in moderate inversion at 1.2 uA and matched to a few 0.1%.
@@ -207,8 +189,10 @@ xpm_a d_a gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_a a cas d_a VDD sg13_hv_pmos w=4u l=1u
 xpm_b d_b gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_b ptat cas d_b VDD sg13_hv_pmos w=4u l=1u
-xpm_o d_o gate VDD VDD sg13_hv_pmos w=5u l=10u
-xpc_o vref cas d_o VDD sg13_hv_pmos w=5u l=1u
+xpm_o0 d_o gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpm_o1 d_o gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpm_o2 d_o gate VDD VDD sg13_hv_pmos w=4u l=10u
+xpc_o vref cas d_o VDD sg13_hv_pmos w=12u l=1u
 xpm_det d_det gate VDD VDD sg13_hv_pmos w=4u l=10u
 xpc_det ib_det cas d_det VDD sg13_hv_pmos w=4u l=1u
 xpm_tm d_tm gate VDD VDD sg13_hv_pmos w=4u l=10u

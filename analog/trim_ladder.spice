@@ -34,7 +34,7 @@ xrf27 rf_27 rf_28 VSS rppd w=1u l=96u
 xrf28 rf_28 rf_29 VSS rppd w=1u l=96u
 xrf29 rf_29 rf_30 VSS rppd w=1u l=96u
 xrf30 rf_30 rf_31 VSS rppd w=1u l=96u
-xrf31 rf_31 s4 VSS rppd w=1u l=45u
+xrf31 rf_31 s4 VSS rppd w=1u l=76.4u
 
 * SEGMENTS
 * one unit strip is 3.46 kohm, the LSB, about 0.41% of R2
