@@ -4,8 +4,8 @@ kelvin-crest VDD current with heater and detector off
 
 .include ../analog/kelvin_crest.spice
 .include pins_idle.inc
-vsupply vdd 0 pwl 0 0 10u {vdd}
-vdigital vddd 0 pwl 0 0 10u {vddd}
+vsupply vdd 0 pwl 0 0 20u {vdd}
+vdigital vddd 0 {vddd}
 
 .tran 0.5u 2m
 .meas tran idd_avg avg i(vsupply) from=1.8m to=2m

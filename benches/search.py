@@ -10,19 +10,20 @@ from pathlib import Path
 import spicetools as st
 
 ROOT = st.ROOT
-CELLS = ["bgr_core", "trim_ladder", "slope_detector", "heater_driver", "test_mux", "por", "level_up", "level_down"]
 
 # SEQUENCE, in 1 MHz clock cycles
 TRACK, HOLD, SETTLE, AZ, COMPARE, DECIDE = 256, 2, 32, 64, 1, 2
 T_WAIT = 80e-3                  # heat and cool time at WAIT = 00
 TRACK_TAIL = 3                  # cycles of TRACK simulated after the tracking operating point
-HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater's ramp and its power
-HEAT_AVERAGE = 3                # us at the cool segment's end over which heater power is taken
-HEAT_END = 4                    # cycles of HEAT in the hot segment, which starts with the heater running
+HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater's ramp, its power at the end
+HEAT_END = 8                    # cycles of HEAT in the hot segment, which starts where the cool one ended
 WORKERS = 4                     # ngspice runs at once: the reference sweep's two, then cool and hot segments
 LOOKAHEAD = 3                   # cool segments run ahead of the last decided step
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
+POWER_UP_RAMPS = (50, 120)      # us, VDD ramps of a power-up, the second used where the first stops on a time step
+SETTLE_TIME = 500               # us from power-up to a settled point: over 20 time constants of the hold node
+CODE_TIME = 250                 # us a code in the reference sweep: VREF settles to 0.1 uV of a code step
 SUPPLIES = ("0", "vdd", "vddd")
 CARRIED = "xdut.xdet."              # MIM capacitors whose charge crosses the temperature split; the others are driven
 VREF_LOAD = "20p"
@@ -57,10 +58,11 @@ def at_temperature(header, temp):
 
 # BENCH AROUND THE MACRO
 
-def frame(vdd, vddd):
-    """Supplies, the macro, its VREF load and the tester's TEST load."""
+def frame(vdd, vddd, ramp=0):
+    """Supplies, the macro, its VREF load and the tester's TEST load. With ramp (us), VDD rises from 0."""
+    supply = f"pwl 0 0 {ramp}u {vdd}" if ramp else f"{vdd}"
     return f"""
-vsupply vdd_pin 0 {vdd}
+vsupply vdd_pin 0 {supply}
 rsupply vdd_pin vdd 0.2
 vdigital vddd 0 {vddd}
 xdut vdd 0 vddd en_pin lad0 lad1 lad2 lad3 lad4 heat_on heat_alive det_en trk_top trk_bot az cmp
@@ -107,7 +109,7 @@ ago [go_source] [go] logic_in
 .model handover_and d_and rise_delay=1n fall_delay=1n
 .model handover_or d_or rise_delay=1n fall_delay=1n
 adac [{bridged}] [{analog}] logic_out
-.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=1n t_fall=1n
+.model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=5n t_fall=5n
 {buffers}
 """
 
@@ -151,33 +153,45 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def deck(title, header, cells, vdd, vddd, temp, body):
+def deck(title, header, cells, vdd, vddd, temp, body, ramp=0):
     return "\n".join([title, at_temperature(header, temp), cells, f'.include "{ROOT}/analog/kelvin_crest.spice"',
-                      frame(vdd, vddd), body, ".option rshunt=1e15", ".end", ""])
+                      frame(vdd, vddd, ramp), body, ".option rshunt=1e15", ".end", ""])
 
 
-def operating_point(folder, name, header, cells, vdd, vddd, temp, pins, ics, guess):
-    """Every node voltage at the operating point with the controller's pins held, from the first point of a
-    1 ns transient: a plain operating point ignores .ic, and the hold node floats in HEAT. guess, the nodes of
-    a nearby point, starts the solver there."""
+def powered_up(run, name, text):
+    """Run a deck that starts with a VDD ramp; a run that stops on a time step at the first ramp is run again
+    with the slower one. Any other failure, or a second one, stands."""
+    for ramp in POWER_UP_RAMPS:
+        (run / name).write_text(text(ramp))
+        try:
+            return st.run(run / name, run)
+        except st.SimulationError as error:
+            if "imestep too small" not in str(error) or ramp == POWER_UP_RAMPS[-1]:
+                raise
+            (run / f"{name}.ramp{ramp}.log").write_text(str(error))
+
+
+def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
+    """Every node voltage after VDD has ramped up and the macro has settled with the controller's pins held.
+    A power-up transient is used in place of an operating point, which the level shifters' and detector's
+    latches make unreliable."""
     run = folder / name
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
     (run / "point.txt").unlink(missing_ok=True)
-    nodeset = "".join(f".nodeset v({node})={volts:.9f}\n" for node, volts in guess.items()
-                      if node not in ics and not node.startswith("src_"))
-    body = "\n".join([pins, "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items()), nodeset,
-                      ".control", "tran 0.1n 1n", "set wr_vecnames", "wrdata point.txt all", ".endc"])
-    (run / "point.sp").write_text(deck(f"kelvin-crest operating point {name}", header, cells, vdd, vddd, temp, body))
-    st.run(run / "point.sp", run)
-    nodes = st.first_row(run / "point.txt")
+    body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u", "set wr_vecnames",
+                      "wrdata point.txt all", ".endc"])
+    powered_up(run, "point.sp", lambda ramp: deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd,
+                                                  temp, body, ramp))
+    nodes, _ = st.last_row(run / "point.txt")
     if "vref" not in nodes:
-        raise st.SimulationError(f"{run}: the operating point has no vref")
+        raise st.SimulationError(f"{run}: the settled point has no vref")
     return nodes
 
 
-def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, stop_us, ics, probes):
-    """One segment of a step: write the deck and the controller state, run, return the measures."""
+def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, stop_us, ics):
+    """One segment of a step from the given node voltages. Returns every node voltage at its end, the supply
+    power there, and the controller's state."""
     run = folder / name
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
@@ -185,54 +199,61 @@ def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, 
     link.unlink(missing_ok=True)
     link.symlink_to(vvp)
     write_state(run / "ctrl_state.in", state)
-    (run / "ctrl_state.out").unlink(missing_ok=True)
+    for old in ("ctrl_state.out", "end.txt"):
+        (run / old).unlink(missing_ok=True)
+    # Only the last 20 ns are kept, so that every node can be written at the end.
     body = "\n".join([
         controller("./ctrl.vvp", levels),
         "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items() if not node.startswith("src_")),
-        *(f".meas tran {key} find v({node}) at={stop_us - 0.01}u" for key, node in probes.items()),
-        f".meas tran heater_w avg par('-v(vdd_pin)*i(vsupply)') from={stop_us - HEAT_AVERAGE}u to={stop_us - 0.01}u",
-        ".save v(vref) v(vdd_pin) i(vsupply) " + " ".join(f"v({node})" for node in probes.values()),
-        f".tran 0.1u {stop_us}u 0 0.5u"])
+        ".control", f"tran 0.1u {stop_us}u {stop_us - 0.02}u 0.5u", "set wr_vecnames", "wrdata end.txt all",
+        ".endc"])
     (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", header, cells, vdd, vddd, temp, body))
-    found = st.values(st.run(run / "segment.sp", run))
-    missing = [key for key in probes if key.lower() not in found]
-    if missing:
-        raise st.SimulationError(f"{run}: no value for {missing[0]}")
-    return found, read_state(run / "ctrl_state.out")
+    st.run(run / "segment.sp", run)
+    nodes, branches = st.last_row(run / "end.txt")
+    if "vref" not in nodes or "vsupply#branch" not in branches:
+        raise st.SimulationError(f"{run}: the segment's end has no vref or supply current")
+    power = -nodes["vdd_pin"] * branches["vsupply#branch"]
+    return nodes, power, read_state(run / "ctrl_state.out")
 
 
-def reference_part(folder, name, header, cells, vdd, vddd, ambient, codes):
+def reference_part(folder, name, header, cells, vdd, vddd, temp):
+    """VREF for every code at one temperature: after power-up the ladder pins step through codes 0 to 31, one
+    every CODE_TIME, with the track switches closed as in COOL, and VREF is taken at the end of each."""
     run = folder / name
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
-    loop = []
-    for code in codes:
-        loop += [f"alterparam b{bit}={(code >> bit) & 1}" for bit in range(5)] + ["reset"]
-        for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP)):
-            loop += [f"set temp = {temp:.4f}", "op", f"let vref_{code}_{tag} = v(vref)", f"print vref_{code}_{tag}"]
-    pins = static_pins(pin_levels([f"b{bit}" for bit in range(5)], ("trk_top", "trk_bot")))
-    body = "\n".join([".param " + " ".join(f"b{bit}=0" for bit in range(5)), pins, ".control", *loop, ".endc"])
-    (run / "reference.sp").write_text(deck("kelvin-crest reference sweep of VREF against code and temperature",
-                                           header, cells, vdd, vddd, ambient, body))
-    return st.values(st.run(run / "reference.sp", run))
+    pins = static_pins(pin_levels([0] * 5, ("trk_top", "trk_bot")))
+    sources = []
+    for bit, pin in enumerate(PINS[:5]):
+        points = ["0 0"]
+        for code in range(1, 32):
+            edge = SETTLE_TIME + (code - 1) * CODE_TIME + CODE_TIME
+            before, after = (code - 1) >> bit & 1, code >> bit & 1
+            points += [f"{edge}u {{vddd*{before}}}", f"{edge + 0.005}u {{vddd*{after}}}"]
+        sources.append(f"vsrc_{pin} src_{pin} 0 pwl " + " ".join(points))
+        pins = re.sub(rf"(?m)^vsrc_{pin} .*$", sources[-1], pins)
+    stop = SETTLE_TIME + 32 * CODE_TIME
+    measures = [f".meas tran vref_{code} find v(vref) at={SETTLE_TIME + (code + 1) * CODE_TIME - 0.01}u"
+                for code in range(32)]
+    body = "\n".join([pins, *measures, f".tran 0.5u {stop}u 0 {CODE_TIME / 20}u"])
+    found = st.values(powered_up(run, "reference.sp", lambda ramp: deck(
+        f"kelvin-crest VREF against code at {temp:.2f} C", header, cells, vdd, vddd, temp, body, ramp)))
+    return {code: found.get(f"vref_{code}") for code in range(32)}
 
 
 def reference(folder, header, cells, vdd, vddd, ambient, pool):
-    """VREF at ambient and ambient + 30 K for every code, from operating points of the same macro with the track
-    switches closed, in two runs side by side. Returns a function that waits for them."""
-    halves = [pool.submit(reference_part, folder, f"reference{part}", header, cells, vdd, vddd, ambient,
-                          range(16 * part, 16 * part + 16)) for part in (0, 1)]
+    """VREF at ambient and ambient + 30 K for every code, in two runs side by side. Returns a function that
+    waits for them."""
+    runs = {tag: pool.submit(reference_part, folder, f"reference_{tag}", header, cells, vdd, vddd, temp)
+            for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP))}
 
     def result():
-        found = {}
-        for half in halves:
-            found |= half.result()
+        cold, hot = runs["cold"].result(), runs["hot"].result()
         deltas, levels = {}, {}
         for code in range(32):
-            cold, hot = found.get(f"vref_{code}_cold"), found.get(f"vref_{code}_hot")
-            if cold is None or hot is None:
+            if cold[code] is None or hot[code] is None:
                 raise st.SimulationError(f"the reference sweep has no VREF for code {code}")
-            deltas[code], levels[code] = hot - cold, cold
+            deltas[code], levels[code] = hot[code] - cold[code], cold[code]
         return deltas, levels
 
     return result
@@ -261,69 +282,58 @@ class Search:
         self.folder, self.header, self.cells, self.vdd, self.vddd = folder, header, cells, vdd, vddd
         self.ambient, self.vvp, self.pool, self.log = ambient, vvp, pool, log
         self.capacitors = hold_nodes(cells)
-        self.probes = {"vref_end": "vref"}
-        for index, (_, plates) in enumerate(self.capacitors):
-            for side, node in zip("pm", plates):
-                if node not in SUPPLIES or side == "m" and node != "0":
-                    self.probes[f"cap{index}{side}"] = node
         self.tc = st.cmim_tc()
 
-    def cool(self, step, rise, state, guess):
+    def cool(self, step, rise, state):
         """TRACK's last cycles, HOLD and the start of HEAT, from the tracking operating point at the step's code."""
         name = f"step{step:02d}_cool"
         temp = self.ambient + rise
         levels = pin_levels(code_bits(state["search_code"]), TRACKING)
-        nodes = operating_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
-                                static_pins(levels), {}, guess)
+        start = settled_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
+                              static_pins(levels))
         state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
-        found, after = transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp, self.vvp,
-                                 state, levels, TRACK_TAIL + HOLD + HEAT_START, nodes, self.probes)
+        nodes, power, after = transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
+                                        self.vvp, state, levels, TRACK_TAIL + HOLD + HEAT_START, start)
         if after["phase"] != PHASE["heat"]:
             raise st.SimulationError(f"step {step}: the cool segment ended in phase {after['phase']}, not HEAT")
-        return temp, found, after, nodes
+        return temp, nodes, power, after, start
 
-    def hot(self, step, cold, rise, found, after, guess):
-        """The end of HEAT, SETTLE, AZ, COMPARE and DECIDE, from the heating operating point at the hot temperature
-        with each MIM capacitor's charge carried over from the cool segment."""
-        name = f"step{step:02d}_hot"
+    def hot(self, step, cold, rise, nodes, after):
+        """The end of HEAT, SETTLE, AZ, COMPARE and DECIDE at the hot temperature, from the cool segment's last node
+        voltages, with each of the detector's MIM capacitors carrying its charge."""
         hot = self.ambient + rise
         ratio = st.cmim_ratio(cold, hot, self.tc)
-        carried = {}
-        for index, (device, plates) in enumerate(self.capacitors):
-            if not device.startswith(CARRIED):
-                continue
-            plus, minus = found[f"cap{index}p"], found.get(f"cap{index}m", 0.0)
-            carried[plates[0]] = minus + ratio * (plus - minus)
-            if plates[1] not in SUPPLIES:
-                carried[plates[1]] = minus
+        start = dict(nodes)
+        for device, (plus, minus) in self.capacitors:
+            if device.startswith(CARRIED):
+                low = nodes.get(minus, 0.0)
+                start[plus] = low + ratio * (nodes[plus] - low)
         levels = pin_levels(code_bits(after["search_code"]), HEATING)
-        nodes = operating_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, hot,
-                                static_pins(levels), carried, guess)
+        levels["heat_alive"] = after.get("heat_alive", 0)
         state = after | {"count": HEAT_END - 1}
-        return transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, hot, self.vvp, state,
-                         levels, HEAT_END + SETTLE + AZ + COMPARE + DECIDE + 4, nodes | carried, {"vref_end": "vref"})
+        return transient(self.folder, f"step{step:02d}_hot", self.header, self.cells, self.vdd, self.vddd, hot,
+                         self.vvp, state, levels, HEAT_END + SETTLE + AZ + COMPARE + DECIDE + 4, start)
 
     def run(self, start):
         """Steps until DONE. Cool segments run ahead on the guess that the code steps up, LOOKAHEAD steps at most
         beyond the last decided one, and each hot segment starts as soon as its cool segment ends."""
         cooling, heating, rises, guesses, power = {}, {}, {1: 0.0}, {1: start}, {}
-        cooling[1] = self.pool.submit(self.cool, 1, 0.0, start, {})
+        cooling[1] = self.pool.submit(self.cool, 1, 0.0, start)
         step, decided, began = 1, 0, time.time()
         while True:
             if step in cooling and step - decided <= LOOKAHEAD:
-                cold, found, after, nodes = cooling.pop(step).result()
-                power[step] = found["heater_w"]
-                rise = st.heat(rises[step], found["heater_w"], T_WAIT)
-                heating[step] = (cold, rise, self.pool.submit(self.hot, step, cold, rise, found, after, nodes))
+                cold, nodes, power[step], after, _ = cooling.pop(step).result()
+                rise = st.heat(rises[step], power[step], T_WAIT)
+                heating[step] = (cold, rise, self.pool.submit(self.hot, step, cold, rise, nodes, after))
                 if after["search_code"] < 31:
                     rises[step + 1] = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
                     guesses[step + 1] = after | {"search_code": after["search_code"] + 1, "slope": 1}
-                    cooling[step + 1] = self.pool.submit(self.cool, step + 1, rises[step + 1], guesses[step + 1], nodes)
+                    cooling[step + 1] = self.pool.submit(self.cool, step + 1, rises[step + 1], guesses[step + 1])
                 step += 1
                 continue
             decided += 1
             cold, rise, future = heating.pop(decided)
-            _, final = future.result()
+            _, _, final = future.result()
             self.log(f"step {decided}: code {guesses[decided]['search_code']}, {cold:.2f} to {self.ambient + rise:.2f} C, "
                      f"heater {power[decided] * 1e3:.1f} mW, slope {final.get('slope')}, done {final.get('done')}, "
                      f"{time.time() - began:.0f} s from the start")

@@ -163,18 +163,26 @@ def mean_power(times, volts, amps, start, stop):
     return area / (points[-1][0] - points[0][0])
 
 
-def first_row(path):
-    """{node: volts} of the first row of an ngspice wrdata file written with wr_vecnames."""
-    lines = Path(path).read_text().splitlines()
+def wrdata_row(path, index):
+    """({node: volts}, {branch: amps}) of one row of an ngspice wrdata file written with wr_vecnames."""
+    lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise SimulationError(f"{path} has no data")
-    names, words = lines[0].split(), lines[1].split()
+    names, words = lines[0].split(), lines[1:][index].split()
     if len(names) != len(words):
         raise SimulationError(f"{path}: {len(names)} names but {len(words)} values")
-    found = {}
+    nodes, branches = {}, {}
     for name, word in zip(names, words):
         if not re.fullmatch(NUMBER, word):
             raise SimulationError(f"{path}: '{word}' is not a number")
-        if name != "time" and "#" not in name:
-            found[name.lower()] = float(word)
-    return found
+        if name != "time":
+            (branches if "#" in name else nodes)[name.lower()] = float(word)
+    return nodes, branches
+
+
+def first_row(path):
+    return wrdata_row(path, 0)[0]
+
+
+def last_row(path):
+    return wrdata_row(path, -1)

@@ -136,3 +136,10 @@ def test_first_row_refuses_short_or_garbled(tmp_path):
     path.write_text(" time a b\n 0 1.0 x\n")
     with pytest.raises(st.SimulationError):
         st.first_row(path)
+
+
+def test_last_row_splits_nodes_and_branches(tmp_path):
+    path = tmp_path / "end.txt"
+    path.write_text(" time a time vsupply#branch\n 0 1.0 0 -1e-3\n 2e-8 0.5 2e-8 -93e-3\n")
+    nodes, branches = st.last_row(path)
+    assert nodes == {"a": 0.5} and branches == {"vsupply#branch": -93e-3}

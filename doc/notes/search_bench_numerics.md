@@ -6,6 +6,8 @@
 - With the operating point fixed, the segment stopped 1 ns into the run, with "Timestep too small" on the detector's sample control.
 - The reference sweep took over 20 minutes for 64 operating points.
 - A cool segment from the start of TRACK took 6 minutes.
+- Hot segments stopped now and then with "Timestep too small" at the DECIDE to COOL edge, on a node far from any switch (the POR output).
+- The operating point in the HEAT state, with the hold node floating, failed about one time in four even with the hold node given by .ic.
 
 ## Causes
 
@@ -15,7 +17,11 @@
 
 ## Fixes
 
-- Each segment starts from an operating point of the same netlist with the controller's pins held by DC sources at the loaded phase (tracking for a cool segment, heating for a hot one). The hot point also carries each MIM capacitor's voltage, scaled for charge.
+- Each cool segment starts from an operating point of the same netlist with the controller's pins held by DC sources in the tracking state, started from the last step's point.
 - In the segment, every pin is held at its loaded level for the first microsecond by XSPICE gates, before the first clock edge can change any output, and the controller's output takes over from then on.
 - The reference sweep holds the track switches closed, as in COOL.
-- Segments are short: 12 cycles of TRACK, HOLD and 12 cycles of HEAT cold, then 4 cycles of HEAT, SETTLE, AZ, COMPARE and DECIDE hot. The next cool segment runs beside the current hot one on the guess that the code steps up, and runs again if the controller decides otherwise.
+- The dac bridges give 5 ns edges into the cell buffers. With 1 ns edges the failing hot segment stopped at the same point under every tolerance tried, and with 5 ns it ran through.
+- The hot segment starts from every node voltage at the end of the cool segment, with the detector's MIM charges scaled, so no operating point is needed in the HEAT state.
+- Segments are short: 3 cycles of TRACK, HOLD and 9 cycles of HEAT cold, then 8 cycles of HEAT, SETTLE, AZ, COMPARE and DECIDE hot. The hot segment starts 8 cycles before HEAT ends, so that VREF has 104 us to settle to its hot value before COMPARE.
+- Cool segments run up to three steps ahead of the last decided one, on the guess that the code steps up, with the hot segments beside them. A guess that the controller does not confirm fails the bench.
+- The heater power is taken at the end of the cool segment, 9 us into HEAT, after the gate ramp.
