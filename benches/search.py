@@ -179,7 +179,7 @@ def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
     (run / "point.txt").unlink(missing_ok=True)
-    body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u", "set wr_vecnames",
+    body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u 5u", "set wr_vecnames",
                       "wrdata point.txt all", ".endc"])
     powered_up(run, "point.sp", lambda ramp: deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd,
                                                   temp, body, ramp))
