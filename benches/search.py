@@ -21,7 +21,8 @@ WORKERS = 4                     # ngspice runs at once: the reference sweep's tw
 LOOKAHEAD = 3                   # cool segments run ahead of the last decided step
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
-POWER_UP_RAMPS = (50, 120)      # us, VDD ramps of a power-up, the second used where the first stops on a time step
+POWER_UPS = ((50, 5), (120, 5), (120, 1))      # us, VDD ramp and largest step of a power-up, in the order tried
+SEGMENT_STEPS = (0.5, 0.2, 0.1)                # us, largest step of a segment, in the order tried
 SETTLE_TIME = 500               # us from power-up to a settled point: over 20 time constants of the hold node
 CODE_TIME = 250                 # us a code in the reference sweep: VREF settles to 0.1 uV of a code step
 SUPPLIES = ("0", "vdd", "vddd")
@@ -158,17 +159,18 @@ def deck(title, header, cells, vdd, vddd, temp, body, ramp=0):
                       frame(vdd, vddd, ramp), body, ".option rshunt=1e15", ".end", ""])
 
 
-def powered_up(run, name, text):
-    """Run a deck that starts with a VDD ramp; a run that stops on a time step at the first ramp is run again
-    with the slower one. Any other failure, or a second one, stands."""
-    for ramp in POWER_UP_RAMPS:
-        (run / name).write_text(text(ramp))
+def retried(run, name, text, settings):
+    """Run a deck made by text(setting) with the first setting, and with the next ones only where ngspice stops on
+    a time step. Each setting changes the time stepping, never the circuit or the stimulus, and every stop is
+    kept beside the run. Any other failure, or a stop under the last setting, stands."""
+    for index, setting in enumerate(settings):
+        (run / name).write_text(text(setting))
         try:
             return st.run(run / name, run)
         except st.SimulationError as error:
-            if "imestep too small" not in str(error) or ramp == POWER_UP_RAMPS[-1]:
+            if "imestep too small" not in str(error) or index == len(settings) - 1:
                 raise
-            (run / f"{name}.ramp{ramp}.log").write_text(str(error))
+            (run / f"{name}.stop{index + 1}.log").write_text(str(error) + "\n")
 
 
 def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
@@ -179,10 +181,13 @@ def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
     run.mkdir(exist_ok=True)
     write_spiceinit(run)
     (run / "point.txt").unlink(missing_ok=True)
-    body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u 5u", "set wr_vecnames",
-                      "wrdata point.txt all", ".endc"])
-    powered_up(run, "point.sp", lambda ramp: deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd,
-                                                  temp, body, ramp))
+    def text(setting):
+        ramp, step = setting
+        body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u {step}u",
+                          "set wr_vecnames", "wrdata point.txt all", ".endc"])
+        return deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd, temp, body, ramp)
+
+    retried(run, "point.sp", text, POWER_UPS)
     nodes, _ = st.last_row(run / "point.txt")
     if "vref" not in nodes:
         raise st.SimulationError(f"{run}: the settled point has no vref")
@@ -202,13 +207,15 @@ def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, 
     for old in ("ctrl_state.out", "end.txt"):
         (run / old).unlink(missing_ok=True)
     # Only the last 20 ns are kept, so that every node can be written at the end.
-    body = "\n".join([
-        controller("./ctrl.vvp", levels),
-        "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items() if not node.startswith("src_")),
-        ".control", f"tran 0.1u {stop_us}u {stop_us - 0.02}u 0.5u", "set wr_vecnames", "wrdata end.txt all",
-        ".endc"])
-    (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", header, cells, vdd, vddd, temp, body))
-    st.run(run / "segment.sp", run)
+    initial = "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items() if not node.startswith("src_"))
+
+    def text(step):
+        body = "\n".join([controller("./ctrl.vvp", levels), initial, ".control",
+                          f"tran 0.1u {stop_us}u {stop_us - 0.02}u {step}u", "set wr_vecnames", "wrdata end.txt all",
+                          ".endc"])
+        return deck(f"kelvin-crest search segment {name}", header, cells, vdd, vddd, temp, body)
+
+    retried(run, "segment.sp", text, SEGMENT_STEPS)
     nodes, branches = st.last_row(run / "end.txt")
     if "vref" not in nodes or "vsupply#branch" not in branches:
         raise st.SimulationError(f"{run}: the segment's end has no vref or supply current")
@@ -235,9 +242,12 @@ def reference_part(folder, name, header, cells, vdd, vddd, temp):
     stop = SETTLE_TIME + 32 * CODE_TIME
     measures = [f".meas tran vref_{code} find v(vref) at={SETTLE_TIME + (code + 1) * CODE_TIME - 0.01}u"
                 for code in range(32)]
-    body = "\n".join([pins, *measures, f".tran 0.5u {stop}u 0 {CODE_TIME / 20}u"])
-    found = st.values(powered_up(run, "reference.sp", lambda ramp: deck(
-        f"kelvin-crest VREF against code at {temp:.2f} C", header, cells, vdd, vddd, temp, body, ramp)))
+    def text(setting):
+        ramp, step = setting
+        body = "\n".join([pins, *measures, f".tran 0.5u {stop}u 0 {min(step, CODE_TIME / 20)}u"])
+        return deck(f"kelvin-crest VREF against code at {temp:.2f} C", header, cells, vdd, vddd, temp, body, ramp)
+
+    found = st.values(retried(run, "reference.sp", text, POWER_UPS))
     return {code: found.get(f"vref_{code}") for code in range(32)}
 
 

@@ -57,3 +57,36 @@ def test_header_temperature_replaced():
     header = ".lib x mos_tt\n.temp 27\n.param vdd=3.3\n"
     out = search.at_temperature(header, 56.25)
     assert ".temp 27" not in out and out.rstrip().endswith(".temp 56.2500")
+
+
+# RETRIES
+
+def test_retried_moves_on_only_after_a_time_step_stop(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(deck, folder):
+        calls.append(deck.read_text())
+        if len(calls) == 1:
+            raise st.SimulationError("deck: doAnalyses: TRAN:  Timestep too small; time = 1e-5")
+        return "done"
+
+    monkeypatch.setattr(st, "run", fake_run)
+    assert search.retried(tmp_path, "a.sp", lambda step: f"step {step}", (0.5, 0.2, 0.1)) == "done"
+    assert calls == ["step 0.5", "step 0.2"]
+    assert (tmp_path / "a.sp.stop1.log").exists()
+
+
+def test_retried_keeps_other_failures_and_the_last_stop(tmp_path, monkeypatch):
+    def other(deck, folder):
+        raise st.SimulationError("deck: Error: no such vector")
+
+    monkeypatch.setattr(st, "run", other)
+    with pytest.raises(st.SimulationError, match="no such vector"):
+        search.retried(tmp_path, "a.sp", str, (1, 2))
+
+    def always(deck, folder):
+        raise st.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(st, "run", always)
+    with pytest.raises(st.SimulationError):
+        search.retried(tmp_path, "a.sp", str, (1, 2))
