@@ -21,9 +21,10 @@ WORKERS = 4                     # ngspice runs at once: the reference sweep's tw
 LOOKAHEAD = 3                   # cool segments run ahead of the last decided step
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
-POWER_UPS = ((50, 5), (120, 5), (120, 1))      # us, VDD ramp and largest step of a power-up, in the order tried
+POWER_UPS = ((50, 5), (120, 5), (120, 1), (300, 1))   # us, VDD ramp and largest step of a power-up, in order
 SEGMENT_STEPS = (0.5, 0.2, 0.1)                # us, largest step of a segment, in the order tried
-SETTLE_TIME = 500               # us from power-up to a settled point: over 20 time constants of the hold node
+SETTLE_TIME = 500               # us from power-up to the reference sweep's first code
+SETTLED_AFTER = 400             # us from the end of the ramp to a settled point: over 20 time constants of the hold node
 CODE_TIME = 250                 # us a code in the reference sweep: VREF settles to 0.1 uV of a code step
 SUPPLIES = ("0", "vdd", "vddd")
 CARRIED = "xdut.xdet."              # MIM capacitors whose charge crosses the temperature split; the others are driven
@@ -183,7 +184,8 @@ def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
     (run / "point.txt").unlink(missing_ok=True)
     def text(setting):
         ramp, step = setting
-        body = "\n".join([pins, ".control", f"tran 0.5u {SETTLE_TIME}u {SETTLE_TIME - 0.02}u {step}u",
+        stop = ramp + SETTLED_AFTER
+        body = "\n".join([pins, ".control", f"tran 0.5u {stop}u {stop - 0.02}u {step}u",
                           "set wr_vecnames", "wrdata point.txt all", ".endc"])
         return deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd, temp, body, ramp)
 
