@@ -43,7 +43,28 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic, since no block is drawn yet. The rows that the specification gives
+on an extracted layout (supply current and PSRR) are judged on the schematic until bgr_core is drawn. The figures
+were taken on 2026-12-22 with `signoff sim signoff/kelvin_crest.toml BENCH` on the committed netlists, one bench at
+a time, as the Run column says; a whole `signoff run` was started but not seen to its end in that session, so its
+spec/table.md is not quoted here.
+
+| Row | Limit | Figure | Where | Run |
+|---|---|---|---|---|
+| search lands on the swept flip code, typical | 0 codes | SEARCH_TT | tt (27 C ambient) | `signoff sim ... search --corner tt` |
+| search lands within one code, every corner | -1 to 1 codes | not measured | ss_cold, ff_hot | see signoff/pending |
+| detector error, 100 ms hold at 70 C, worst of 30 samples | at most 200 uV | 129 uV (tt), 65 uV (ss_cold), 183 uV (ff_hot, 15 of 30 samples) | 70 C | `signoff run`, partial; 12 of 90 runs stopped on a time step |
+| detector error, typical, nominal | at most 60 uV | 15 uV | tt | `signoff sim ... detector_nominal` |
+| VDD current, heater and detector off | at most 16 uA (stretch 8) | 10.0 uA | tt | `signoff sim ... idle` |
+| DC PSRR, worst of codes 0 and 31 | at least 45 dB | 74.1 dB | ff_hot | `signoff sim ... psrr`, three corners |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.37 % | ss_cold, 10 us | `signoff sim ... startup`, three corners |
+| core loop phase margin, 20 pF on VREF | at least 60 deg | 89.2 deg | ss_cold | `signoff sim ... stability`, three corners |
+| heater off after the clock stops (own row) | at most 50 us | 8.4 us | ff_hot | `signoff sim ... heater`, three corners |
+| por_n released early (own row) | 0 events | 0 | every corner | `signoff sim ... por`, three corners |
+| box TC after trim (model) | at most 40 ppm/C | not built | | see signoff/pending |
+
+At the typical corner VREF is 1.1998 V at the landing code 16, the heater takes about 0.30 W from VDD, and the
+reference sweep changes VREF by +120 uV at code 15 and -120 uV at code 16 over the 30 K step.
 
 ## Running it
 
