@@ -58,8 +58,8 @@ First review
    * - S8
      - The exact-code row had no budget: heater power and detector error could move the flip by a code.
      - serious
-     - Heater 0.30 W at tt, flip placed mid-step by the last fixed strip of R2, own row ``detector_nominal``,
-       cool runs start at the heat left from the last step.
+     - Flip placed mid-step by the last fixed strip of R2, own row ``detector_nominal``, cool runs start at the
+       heat left from the last step. The heater gives 0.293 W at code 0 rather than 0.306 W (listed).
      - ``search_lands_tt``, ``detector_nominal``.
    * - S9
      - Ladder switches at 10 % of their segment cost PSRR at code 31 and the code step's TC.

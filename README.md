@@ -63,8 +63,11 @@ spec/table.md is not quoted here.
 | por_n released early (own row) | 0 events | 0 | every corner | `signoff sim ... por`, three corners |
 | box TC after trim (model) | at most 40 ppm/C | not built | | see signoff/pending |
 
-At the typical corner VREF is 1.1998 V at the landing code 16, the heater takes about 0.30 W from VDD, and the
-reference sweep changes VREF by +120 uV at code 15 and -120 uV at code 16 over the 30 K step.
+In the typical search run's reference sweep (the whole macro, 27 and 57 C), VREF is 1.1591 V at code 0,
+1.1998 V at code 16 and 1.2430 V at code 31, and its change over the 30 K step is +3.41 mV at code 0, +112 uV at
+code 15, -123 uV at code 16 and -3.89 mV at code 31, so the typical flip is at code 16, in the middle of a step. The
+same run's cool segments measured 0.293 W of heater power at code 0, rising with the code, which is a heat step of
+28.8 K rather than 30 K.
 
 ## Running it
 
