@@ -51,7 +51,7 @@ spec/table.md is not quoted here.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| search lands on the swept flip code, typical | 0 codes | SEARCH_TT | tt (27 C ambient) | `signoff sim ... search --corner tt` |
+| search lands on the swept flip code, typical | 0 codes | not measured: stopped on a time step at step 16; codes 0 to 12 read a positive slope | tt (27 C ambient) | `signoff sim ... search --corner tt`, 21 minutes to step 13 |
 | search lands within one code, every corner | -1 to 1 codes | not measured | ss_cold, ff_hot | see signoff/pending |
 | detector error, 100 ms hold at 70 C, worst of 30 samples | at most 200 uV | 129 uV (tt), 65 uV (ss_cold), 183 uV (ff_hot, 15 of 30 samples) | 70 C | `signoff run`, partial; 12 of 90 runs stopped on a time step |
 | detector error, typical, nominal | at most 60 uV | 15 uV | tt | `signoff sim ... detector_nominal` |

@@ -25,3 +25,7 @@
 - Segments are short: 3 cycles of TRACK, HOLD and 9 cycles of HEAT cold, then 8 cycles of HEAT, SETTLE, AZ, COMPARE and DECIDE hot. The hot segment starts 8 cycles before HEAT ends, so that VREF has 104 us to settle to its hot value before COMPARE.
 - Cool segments run up to three steps ahead of the last decided one, on the guess that the code steps up, with the hot segments beside them. A guess that the controller does not confirm fails the bench.
 - The heater power is taken at the end of the cool segment, 9 us into HEAT, after the gate ramp.
+
+## Still open
+
+The typical search ran steps 1 to 13 (codes 0 to 12, each read as a positive slope, as the sweep predicts) and then stopped: the power-up point of step 16 stopped on a time step under all four stepping settings. ff_hot stopped the same way at step 5. The power-up transient is the weak part of the bench, and the next step is to start each cool segment from the previous hot segment's end, which already sits in COOL with the track switches closed.
