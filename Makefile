@@ -24,10 +24,39 @@ pytest:
 search: controller
 	signoff sim $(CONFIG) search --corner tt
 
-signoff: controller
-	signoff run $(CONFIG) -j $(JOBS)
+# every configuration in signoff/, the drawn core first
+signoff: controller layout
+	status=0; for config in signoff/bgr_core.toml $(CONFIG); do signoff run $$config -j $(JOBS) || status=1; done; \
+	  exit $$status
 
 test: pytest smoke signoff
+
+# bgr_core drawn by Magic from the kit's cells; EXTBlock is added over the rppd strips afterwards
+PYTHON_EXE ?= python3
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+.PHONY: layout
+layout: build/layout/bgr_core.gds
+
+build/layout/bgr_core.gds: layout/bgr_core.tcl layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@ build/layout/bgr_core.magic.gds
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bgr_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py build/layout/bgr_core.magic.gds $@
+
+# Each block's shortest bench at the crossings of the specification's ranges, run once outside CI. A bench that
+# fails there is kept in the summary, which doc/crossings.md quotes.
+CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_bcs ff_wcs
+CROSSING_BENCHES := stability startup psrr idle noise detector_isothermal heater heater_loop mux_loop por_release
+.PHONY: crossings
+crossings: controller
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \
+	  xargs -P $(JOBS) -n 2 sh -c 'signoff sim crossings/kelvin_crest_crossings.toml $$0 --corner $$1 \
+	    --out build/crossings/$$0.$$1 > build/crossings/$$0.$$1.log 2>&1 || echo "$$0 $$1: exit $$?" >> build/crossings/failed.txt'
+	cat build/crossings/*.log | grep -E "^(row|[a-z_]+ [a-z_]+: )" > build/crossings/summary.txt || true
+	cat build/crossings/summary.txt
+	cat build/crossings/failed.txt 2>/dev/null || true
 
 clean:
 	rm -rf build spec

@@ -16,9 +16,12 @@ xcvdd_bad vdd_bad VDD cap_cmim w=7u l=7u
 
 * VDDD DETECTOR
 * Only gates see VDDD. The second pull-down joins once released, for hysteresis.
+* Each 16 um pull-down is two 8 um devices in series, inside the model's range.
 xvddd_load vddd_bad bias VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1
-xvddd_sense vddd_bad VDDD VSS VSS sg13_hv_nmos w=0.5u l=16u ng=1
-xvddd_extra vddd_bad VDDD vddd_mid VSS sg13_hv_nmos w=0.5u l=16u ng=1
+xvddd_sense_a vddd_bad VDDD sense_mid VSS sg13_hv_nmos w=0.5u l=8u ng=1
+xvddd_sense_b sense_mid VDDD VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1
+xvddd_extra_a vddd_bad VDDD extra_mid VSS sg13_hv_nmos w=0.5u l=8u ng=1
+xvddd_extra_b extra_mid VDDD vddd_mid VSS sg13_hv_nmos w=0.5u l=8u ng=1
 xvddd_join vddd_mid por_n VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xcvddd_bad vddd_bad VDD cap_cmim w=7u l=7u
 

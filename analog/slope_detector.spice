@@ -16,7 +16,7 @@ xcmpb  VDD VSS cmp2 cmp_b slope_detector_inv
 xcmpd  VDD VSS cmp_b cmp_d slope_detector_inv
 
 * SAMPLE AND HOLD
-xrf    vref filt VSS rppd w=0.5u l=400u b=0          ; 200k filter resistor
+xrf    vref filt VSS rppd w=0.5u l=800u b=0          ; 400k, 9 us with C_H, halves the noise bandwidth
 xcf    filt VSS cap_cmim w=40u l=40u                 ; 2.4 pF keeps the switch's far side stiff
 xch    hold VSS cap_cmim w=115u l=115u               ; C_H, 20 pF
 * T switch. trk_bot opens the hold-side switch first and sets the sampling
@@ -31,7 +31,7 @@ xmsmpd  hold smp hold tapf sg13_hv_pmos w=0.3u l=0.45u   ; half-size dummy
 xwh    hold VSS cparasitic c=30f
 
 * TAP FILTER
-xrt    vref_tap tapr VSS rppd w=0.5u l=400u b=0      ; same filter as the hold side
+xrt    vref_tap tapr VSS rppd w=0.5u l=800u b=0      ; same filter as the hold side
 * tapf and its 20 pF leave vref_tap while the detector is idle, so VREF carries
 * only its own load at power-up. The switch closes in COOL, long before TRACK,
 * and floats tapf through HEAT, where it only biases the switch wells.
@@ -57,52 +57,55 @@ xmnpb   pb nb VSS VSS sg13_hv_nmos w=2u l=4u
 xmppb   pb pb VDD VDD sg13_hv_pmos w=2u l=2u
 xmpoff  pb det_en VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 xmpcm   vcm pb VDD VDD sg13_hv_pmos w=2u l=2u
-xmncm1  vcm vcm vcm1 VSS sg13_hv_nmos w=1u l=4u         ; two diodes put vcm near 2 V
-xmncm2  vcm1 vcm1 VSS VSS sg13_hv_nmos w=1u l=4u
+xmncm1  vcm vcm VSS VSS sg13_hv_nmos w=1u l=4u         ; one diode, so stages 2 and 3 keep tail headroom at 3.0 V
 
 * PREAMP STAGE 1
-xmt1    s1 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2      ; 2 uA
-xm1a    o1a inp s1 s1 sg13_hv_pmos w=8u l=1u
-xm1b    o1b tapf s1 s1 sg13_hv_pmos w=8u l=1u
+* The latch offset is not auto-zeroed, so the three stages need a gain above
+* 1000 to keep it near ten microvolts at the input. Wide pairs near weak
+* inversion at 2 uA a side give 10 to 14 a stage into 500k.
+xmt1    s1 pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2      ; 4 uA
+xm1a    o1a inp s1 s1 sg13_hv_pmos w=20u l=1u ng=2
+xm1b    o1b tapf s1 s1 sg13_hv_pmos w=20u l=1u ng=2
 xr1a   o1a VSS VSS rppd w=0.5u l=980u b=0         ; 500k
 xr1b   o1b VSS VSS rppd w=0.5u l=980u b=0
 
 * OFFSET STORAGE 1
 * The storage nodes are also held at vcm while the detector is off, so none floats.
-xc1a   o1a g2a cap_cmim w=8u l=8u
-xc1b   o1b g2b cap_cmim w=8u l=8u
+xc1a   o1a g2a cap_cmim w=14u l=14u                ; 0.3 pF, about six times the next gate
+xc1b   o1b g2b cap_cmim w=14u l=14u
 xmz1a   g2a rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 xmz1b   g2b rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * PREAMP STAGE 2
-xmt2    s2 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2
-xm2a    o2a g2a s2 s2 sg13_hv_pmos w=8u l=1u
-xm2b    o2b g2b s2 s2 sg13_hv_pmos w=8u l=1u
+xmt2    s2 pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2
+xm2a    o2a g2a s2 s2 sg13_hv_pmos w=20u l=1u ng=2
+xm2b    o2b g2b s2 s2 sg13_hv_pmos w=20u l=1u ng=2
 xr2a   o2a VSS VSS rppd w=0.5u l=980u b=0
 xr2b   o2b VSS VSS rppd w=0.5u l=980u b=0
 
 * OFFSET STORAGE 2
-xc2a   o2a g3a cap_cmim w=8u l=8u
-xc2b   o2b g3b cap_cmim w=8u l=8u
+xc2a   o2a g3a cap_cmim w=14u l=14u
+xc2b   o2b g3b cap_cmim w=14u l=14u
 xmz2a   g3a rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 xmz2b   g3b rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * PREAMP STAGE 3
-xmt3    s3 pb VDD VDD sg13_hv_pmos w=4u l=2u ng=2
-xm3a    o3a g3a s3 s3 sg13_hv_pmos w=8u l=1u
-xm3b    o3b g3b s3 s3 sg13_hv_pmos w=8u l=1u
+xmt3    s3 pb VDD VDD sg13_hv_pmos w=8u l=2u ng=2
+xm3a    o3a g3a s3 s3 sg13_hv_pmos w=20u l=1u ng=2
+xm3b    o3b g3b s3 s3 sg13_hv_pmos w=20u l=1u ng=2
 xr3a   o3a VSS VSS rppd w=0.5u l=980u b=0
 xr3b   o3b VSS VSS rppd w=0.5u l=980u b=0
 
 * OFFSET STORAGE 3
-xc3a   o3a lp cap_cmim w=8u l=8u
-xc3b   o3b ln cap_cmim w=8u l=8u
+xc3a   o3a lp cap_cmim w=14u l=14u
+xc3b   o3b ln cap_cmim w=14u l=14u
 xmz3a   lp rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 xmz3b   ln rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * STROBE DELAY
 * The latch fires about 0.4 us after cmp rises, once the preamp has settled on
-* the held sample. Loaded long-channel inverters give the delay with clean edges.
+* the held sample. Loaded long-channel inverters give the delay, and three plain
+* inverters square the last slow ramp, so the reset devices let go at once.
 xd1    VDD VSS cmp_d d1 slope_detector_inv_slow
 xcd1   d1 VSS cap_cmim w=20u l=20u
 xd2    VDD VSS d1 d2 slope_detector_inv_slow
@@ -111,7 +114,9 @@ xd3    VDD VSS d2 d3 slope_detector_inv_slow
 xcd3   d3 VSS cap_cmim w=20u l=20u
 xd4    VDD VSS d3 d4 slope_detector_inv_slow
 xcd4   d4 VSS cap_cmim w=20u l=20u
-xd5    VDD VSS d4 strobe_b slope_detector_inv
+xd5    VDD VSS d4 d5 slope_detector_inv
+xd6    VDD VSS d5 d6 slope_detector_inv
+xd7    VDD VSS d6 strobe_b slope_detector_inv
 
 * LATCH
 xmlt    lt strobe_b VDD VDD sg13_hv_pmos w=4u l=0.45u
@@ -125,10 +130,16 @@ xmrx1   x1 strobe_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmrx2   x2 strobe_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmrop   op strobe_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xmron   on strobe_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* The tail node is discharged with the rest rather than left to leakage in reset.
+xmrlt   lt strobe_b VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 
 * DECISION HOLD
+* en_b clears qb while the detector is off, so the pair powers up with slope_n
+* high and never starts from its balance point. The decision is registered on
+* the edge that ends COMPARE, before det_en falls.
 xsr1   VDD VSS on qb q slope_detector_nor2
 xsr2   VDD VSS op q qb slope_detector_nor2
+xsrclr  qb en_b VSS VSS sg13_hv_nmos w=1u l=0.45u
 xo1    VDD VSS q q_b slope_detector_inv
 xo2    VDD VSS q_b slope_n slope_detector_inv
 .ends slope_detector

@@ -18,9 +18,9 @@ xmppb   pb pb VDD VDD sg13_hv_pmos w=2u l=2u
 xmpoff  pb tm VDD VDD sg13_hv_pmos w=0.5u l=0.45u
 
 * BUFFERS
-xbv    VDD VSS pb tm_b vref buf_vref test_mux_buffer
-xbh    VDD VSS pb tm_b hold buf_hold test_mux_buffer
-xbp    VDD VSS pb tm_b ptat buf_ptat test_mux_buffer
+xbv    VDD VSS pb tm_b vref buf_vref buf_vref test_mux_buffer
+xbh    VDD VSS pb tm_b hold buf_hold buf_hold test_mux_buffer
+xbp    VDD VSS pb tm_b ptat buf_ptat buf_ptat test_mux_buffer
 
 * TRANSMISSION GATES
 xmgvn   buf_vref on_vref TEST VSS sg13_hv_nmos w=2u l=0.45u
@@ -32,11 +32,13 @@ xmgpp   buf_ptat on_ptat_b TEST VDD sg13_hv_pmos w=4u l=0.45u
 .ends test_mux
 
 * Five-transistor follower. The load capacitance sets the dominant pole, and the
-* 2 pF at the output keeps it stable with the transmission gate open.
-.subckt test_mux_buffer VDD VSS pb off in out
+* 2 pF at the output keeps it stable with the transmission gate open. The
+* feedback input has its own port (fb, tied to out) so that a testbench can
+* break the loop.
+.subckt test_mux_buffer VDD VSS pb off in fb out
 xmt     tail pb VDD VDD sg13_hv_pmos w=2u l=2u         ; 1 uA
 xmia    mir in tail tail sg13_hv_pmos w=8u l=2u
-xmib    out out tail tail sg13_hv_pmos w=8u l=2u
+xmib    out fb tail tail sg13_hv_pmos w=8u l=2u
 xmma    mir mir VSS VSS sg13_hv_nmos w=2u l=4u
 xmmb    out mir VSS VSS sg13_hv_nmos w=2u l=4u
 xcc    out VSS cap_cmim w=36u l=36u

@@ -5,10 +5,11 @@ kelvin-crest slope detector error, 100 ms hold, test mux attached
 .param ktap = 110e-6
 .param vref0 = 1.2
 .param thold = 100m
+.param hold_time = {thold}
 .param tcool = 20u
 .param ttrack = {tcool + 256u}
 .param theat = {ttrack + 2u}
-.param tsettle = {theat + thold}
+.param tsettle = {theat + hold_time}
 .param taz = {tsettle + 32u}
 .param tcmp = {taz + 64u}
 .param tend = {tcmp + 1u}
@@ -72,15 +73,21 @@ xmlp slope vdd_out vdd_log vdd_log sg13_hv_pmos w=1u l=0.45u
 xmln slope vdd_out 0 0 sg13_hv_nmos w=0.5u l=0.45u
 vout slope_n vdd_out 0
 
-* A shunt of 1e16 ohm on every node stops rare time-step failures while the
-* latch resolves a tiny input. It adds 0.12 fA on the hold node, well inside the droop budget.
-.option rshunt=1e16
-
 .control
 * Bisection on the vref step; alter keeps the circuit and its mismatch draw.
+* TEST at 0 V is searched over 128 uV either side of the ideal step, TEST at
+* VDD over 8 uV either side of that result, each to a 4 or 2 uV bracket. A
+* search that never leaves one edge of its window is repeated once over 512 uV
+* either side, so an error beyond the window is still measured. The maximum
+* step is 100 us: at 1 ms ngspice merges breakpoints closer than 50 ns and gives
+* up below 10 fs, and runs stopped on a time step as the latch resolved.
 save v(slope_n)
 let ideal = vref0_c * ktap_c / (1 - ktap_c)
 let worst = 0
+let centre = ideal
+let span = 128e-6
+let steps = 6
+let retried = 0
 let case = 0
 while case < 2
   if case = 0
@@ -88,31 +95,47 @@ while case < 2
   else
     alter vtst dc = $&vdd_c
   end
-  let low = ideal - 256e-6
-  let high = ideal + 256e-6
+  let low = centre - span
+  let high = centre + span
+  let moved_low = 0
+  let moved_high = 0
   let step = 0
-  while step < 8
+  while step < steps
     let mid = (low + high) / 2
     alter @vstep[pwl] = [ 0 0 $&tstep1_c 0 $&tstep2_c $&mid ]
-    tran 1m $&tread_c 0 1m
+    tran 100u $&tread_c 0 100u
     let slope = v(slope_n)[length(v(slope_n)) - 1]
     if slope > vdd_c / 2
       let low = mid
+      let moved_low = 1
     else
       let high = mid
+      let moved_high = 1
     end
     let step = step + 1
   end
-  let error = ((low + high) / 2 - ideal) * 1e6
-  if abs(error) > worst
-    let worst = abs(error)
-  end
-  if case = 0
-    echo error_test_low_uv = $&error
+  let result = (low + high) / 2
+  let error = (result - ideal) * 1e6
+  if retried = 0 & (moved_low = 0 | moved_high = 0)
+    let centre = ideal
+    let span = 512e-6
+    let steps = 8
+    let retried = 1
   else
-    echo error_test_high_uv = $&error
+    if abs(error) > worst
+      let worst = abs(error)
+    end
+    if case = 0
+      echo error_test_low_uv = $&error
+    else
+      echo error_test_high_uv = $&error
+    end
+    let centre = result
+    let span = 8e-6
+    let steps = 3
+    let retried = 0
+    let case = case + 1
   end
-  let case = case + 1
 end
 echo error_uv = $&worst
 .endc

@@ -31,13 +31,13 @@ xdut vdd 0 heat_on heat_alive en ib heater_driver
 .meas tran idd_heat avg i(vsup) from=70u to=115u
 .meas tran heater_ma param='-idd_heat*1e3'
 .meas tran heater_w param='-idd_heat*vdd'
-.meas tran sink_vds avg par('v(xdut.drain)-v(xdut.vsense)') from=70u to=115u
-.meas tran t_stop when v(xdut.vsense)=2u fall=1 td=121.5u
+.meas tran sink_vds avg par('v(xdut.xloop.drain)-v(xdut.xloop.vsense)') from=70u to=115u
+.meas tran t_stop when v(xdut.xloop.vsense)=2u fall=1 td=121.5u
 .meas tran stop_us param='(t_stop-121.5u)*1e6'
-.meas tran t_en_off when v(xdut.vsense)=2u fall=1 td=220u
+.meas tran t_en_off when v(xdut.xloop.vsense)=2u fall=1 td=220u
 .meas tran en_off_us param='(t_en_off-220u)*1e6'
-.meas tran t_ramp_low when v(xdut.vsense)=18m rise=1 td=159u
-.meas tran t_ramp_high when v(xdut.vsense)=167m rise=1 td=159u
+.meas tran t_ramp_low when v(xdut.xloop.vsense)=18m rise=1 td=159u
+.meas tran t_ramp_high when v(xdut.xloop.vsense)=167m rise=1 td=159u
 .meas tran ramp_us param='(t_ramp_high-t_ramp_low)*1e6'
 .meas tran idd_idle avg i(vsup) from=280u to=300u
 .meas tran idle_na param='-idd_idle*1e9'

@@ -17,21 +17,25 @@ T_WAIT = 80e-3                  # heat and cool time at WAIT = 00
 TRACK_TAIL = 3                  # cycles of TRACK simulated after the tracking operating point
 HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater's ramp, its power at the end
 HEAT_END = 8                    # cycles of HEAT in the hot segment, which starts where the cool one ended
-WORKERS = 4                     # ngspice runs at once: the reference sweep's two, then cool and hot segments
-LOOKAHEAD = 3                   # cool segments run ahead of the last decided step
+STEP_EDGE = 9                   # cycles from IDLE to COOL after a STEP edge: synchroniser and first COOL cycles
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
-POWER_UPS = ((50, 5), (120, 5), (120, 1), (300, 1))   # us, VDD ramp and largest step of a power-up, in order
-SEGMENT_STEPS = (0.5, 0.2, 0.1)                # us, largest step of a segment, in the order tried
-SETTLE_TIME = 500               # us from power-up to the reference sweep's first code
-SETTLED_AFTER = 400             # us from the end of the ramp to a settled point: over 20 time constants of the hold node
-CODE_TIME = 250                 # us a code in the reference sweep: VREF settles to 0.1 uV of a code step
-SUPPLIES = ("0", "vdd", "vddd")
-CARRIED = "xdut.xdet."              # MIM capacitors whose charge crosses the temperature split; the others are driven
+START_BELOW = 3                 # the closed loop starts this many codes below the swept flip
+FLIP_RANGE = (2, 29)            # the design keeps the swept flip inside these codes
+MAX_STEPS = 40                  # a search from flip - 3 needs about 10; more means the loop runs away
+SEGMENT_STEP = 0.5              # us, largest time step of a segment
+POWER_UP = (50, 400, 5)         # us, VDD ramp, settling after it (over 20 time constants of the hold node), largest step
+TM_SETTLE = 200                 # us of TRACK with the test mux switched on, before a test step's cool segment
 VREF_LOAD = "20p"
+CARRIED = ("xdut.xdet.xch", "xdut.xdet.xct")   # the hold and tap capacitors, which float through HEAT
+CORE = ("xdut.xcore.", "vref", "xdut.vref_tap", "xdut.ptat", "xdut.gate")   # nodes of the core and its outputs
+HOLD_NODE, LIVE_NODE = "xdut.hold", "xdut.xdet.tapf"
+
 
 PINS = ["lad0", "lad1", "lad2", "lad3", "lad4", "heat_on", "heat_alive", "det_en", "trk_top", "trk_bot",
         "az", "cmp", "sel_vref", "sel_hold", "sel_ptat"]
+TRACKING = ("det_en", "trk_top", "trk_bot")
+HEATING = ("heat_on",)
 
 
 # SETTING
@@ -48,23 +52,16 @@ def setting():
     return folder, header, cells, vdd, vddd, temp
 
 
-def write_spiceinit(folder):
-    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(osdi.glob("*.osdi"))]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-
-
 def at_temperature(header, temp):
     return re.sub(r"(?im)^\.temp\b.*$", "", header) + f".temp {temp:.4f}\n"
 
 
 # BENCH AROUND THE MACRO
 
-def frame(vdd, vddd, ramp=0):
-    """Supplies, the macro, its VREF load and the tester's TEST load. With ramp (us), VDD rises from 0."""
-    supply = f"pwl 0 0 {ramp}u {vdd}" if ramp else f"{vdd}"
+def frame(vdd, vddd, tm=0):
+    """Supplies, the macro, its VREF load and the tester's TEST load."""
     return f"""
-vsupply vdd_pin 0 {supply}
+vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 0.2
 vdigital vddd 0 {vddd}
 xdut vdd 0 vddd en_pin lad0 lad1 lad2 lad3 lad4 heat_on heat_alive det_en trk_top trk_bot az cmp
@@ -75,17 +72,18 @@ ctester test 0 10p
 * static pins through cell buffers
 ven_src en_src 0 {vddd}
 xbuf_en en_pin en_src vddd 0 sg13g2_buf_1
-vtm_src tm_src 0 0
+vtm_src tm_src 0 {vddd if tm else 0}
 xbuf_tm tm_pin tm_src vddd 0 sg13g2_buf_1
 """
 
 
-def controller(vvp, levels):
+def controller(vvp, levels, tm=0, force=0, step_at=None):
     """The controller in d_cosim, its outputs through bridges and cell buffers into the macro's pins.
 
     d_cosim drives its outputs low until its first event, so the operating point and the first nanoseconds would see
     every control low. Each pin is therefore held at its loaded level for the first microsecond, before the first
-    clock edge can change any output, and the controller's own output takes over from then on."""
+    clock edge can change any output, and the controller's own output takes over from then on. TM and CODE_FORCE are
+    static, and STEP rises at step_at (us) when it is given."""
     order = ["lad4", "lad3", "lad2", "lad1", "lad0"] + PINS[5:]
     outputs = " ".join(f"d_{pin}" for pin in order)
     handover = "\n".join(f"alive_{pin} [d_{pin} go] live_{pin} handover_and\n"
@@ -94,6 +92,13 @@ def controller(vvp, levels):
     bridged = " ".join(f"e_{pin}" for pin in order)
     analog = " ".join(f"b_{pin}" for pin in order)
     buffers = "\n".join(f"xbuf_{pin} {pin} b_{pin} vddd 0 sg13g2_buf_1" for pin in PINS)
+    forced = " ".join("one" if bit else "zero" for bit in reversed(code_bits(force)))
+    step = "zero"
+    stepping = ""
+    if step_at is not None:
+        step = "step_digital"
+        stepping = (f"vstep step_source 0 pwl 0 0 {step_at}u 0 {step_at + 0.005}u 1.2\n"
+                    "astep [step_source] [step_digital] logic_in")
     return f"""
 vclock clock 0 pulse 0 1.2 0.5u 1n 1n 0.499u 1u
 aclock [clock] [clk] logic_in
@@ -102,7 +107,8 @@ vlow pin_low 0 0
 apins [pin_high pin_low] [one zero] logic_in
 .model logic_in adc_bridge in_low=0.6 in_high=0.6
 aback [por_n_d slope_d] [por_digital slope_digital] logic_in
-actrl [clk por_digital one zero zero zero zero zero zero zero zero zero zero slope_digital]
+{stepping}
+actrl [clk por_digital one zero zero zero {'one' if tm else 'zero'} {forced} {step} slope_digital]
 + [code4 code3 code2 code1 code0 slope done {outputs} phase3 phase2 phase1 phase0] trim_ctrl
 .model trim_ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]
 vgo go_source 0 pwl 0 0 0.99u 0 1u 1.2
@@ -134,7 +140,7 @@ def write_state(path, state):
     Path(path).write_text("".join(f"{name} {value}\n" for name, value in state.items()))
 
 
-# RUNS
+# PINS
 
 def pin_levels(bits, high=()):
     """The controller's pins as 0 or 1: the ladder bits, and the named controls high."""
@@ -147,128 +153,164 @@ def static_pins(levels):
                      for pin in PINS)
 
 
-TRACKING = ("det_en", "trk_top", "trk_bot")
-HEATING = ("heat_on",)
-
-
 def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def deck(title, header, cells, vdd, vddd, temp, body, ramp=0):
+# RUNS
+
+def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options=""):
     return "\n".join([title, at_temperature(header, temp), cells, f'.include "{ROOT}/analog/kelvin_crest.spice"',
-                      frame(vdd, vddd, ramp), body, ".option rshunt=1e15", ".end", ""])
+                      frame(vdd, vddd, tm), body, f".option rshunt=1e15 {options}", ".end", ""])
 
 
-def retried(run, name, text, settings):
-    """Run a deck made by text(setting) with the first setting, and with the next ones only where ngspice stops on
-    a time step. Each setting changes the time stepping, never the circuit or the stimulus, and every stop is
-    kept beside the run. Any other failure, or a stop under the last setting, stands."""
-    for index, setting in enumerate(settings):
-        (run / name).write_text(text(setting))
-        try:
-            return st.run(run / name, run)
-        except st.SimulationError as error:
-            if "imestep too small" not in str(error) or index == len(settings) - 1:
-                raise
-            (run / f"{name}.stop{index + 1}.log").write_text(str(error) + "\n")
+# An operating point of the macro from the kit's defaults failed at one corner or another, depending on small
+# changes to the netlist, rshunt or the gmin stepping, and stopped in an npn13G2 of Q1. Points seeded with a
+# settled state converge, so only the power-up starts from nothing, and gmin steps down by a factor of 2.
+POINT_OPTIONS = "gminfactor=2"
 
 
-def settled_point(folder, name, header, cells, vdd, vddd, temp, pins):
-    """Every node voltage after VDD has ramped up and the macro has settled with the controller's pins held.
-    A power-up transient is used in place of an operating point, which the level shifters' and detector's
-    latches make unreliable."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    write_spiceinit(run)
-    (run / "point.txt").unlink(missing_ok=True)
-    def text(setting):
-        ramp, step = setting
-        stop = ramp + SETTLED_AFTER
-        body = "\n".join([pins, ".control", f"tran 0.5u {stop}u {stop - 0.02}u {step}u",
-                          "set wr_vecnames", "wrdata point.txt all", ".endc"])
-        return deck(f"kelvin-crest settled point {name}", header, cells, vdd, vddd, temp, body, ramp)
-
-    retried(run, "point.sp", text, POWER_UPS)
-    nodes, _ = st.last_row(run / "point.txt")
-    if "vref" not in nodes:
-        raise st.SimulationError(f"{run}: the settled point has no vref")
-    return nodes
+def checked_run(deck_path, folder):
+    """st.run, and a failed operating point is an error too: ngspice would go on from a transient one, which leaves
+    the latches undecided."""
+    text = st.run(deck_path, folder)
+    if "Transient op started" in text:
+        raise st.SimulationError(f"{deck_path}: the operating point failed and fell back to a transient one")
+    return text
 
 
-def transient(folder, name, header, cells, vdd, vddd, temp, vvp, state, levels, stop_us, ics):
-    """One segment of a step from the given node voltages. Returns every node voltage at its end, the supply
-    power there, and the controller's state."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    write_spiceinit(run)
-    link = run / "ctrl.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(vvp)
-    write_state(run / "ctrl_state.in", state)
-    for old in ("ctrl_state.out", "end.txt"):
-        (run / old).unlink(missing_ok=True)
-    # Only the last 20 ns are kept, so that every node can be written at the end.
-    initial = "".join(f".ic v({node})={volts:.9f}\n" for node, volts in ics.items() if not node.startswith("src_"))
-
-    def text(step):
-        body = "\n".join([controller("./ctrl.vvp", levels), initial, ".control",
-                          f"tran 0.1u {stop_us}u {stop_us - 0.02}u {step}u", "set wr_vecnames", "wrdata end.txt all",
-                          ".endc"])
-        return deck(f"kelvin-crest search segment {name}", header, cells, vdd, vddd, temp, body)
-
-    retried(run, "segment.sp", text, SEGMENT_STEPS)
-    nodes, branches = st.last_row(run / "end.txt")
-    if "vref" not in nodes or "vsupply#branch" not in branches:
-        raise st.SimulationError(f"{run}: the segment's end has no vref or supply current")
-    power = -nodes["vdd_pin"] * branches["vsupply#branch"]
-    return nodes, power, read_state(run / "ctrl_state.out")
+def seeded(nodes, kind):
+    """.nodeset or .ic lines for the given node voltages, leaving out the static pins' sources that only the
+    power-up has."""
+    return "".join(f".{kind} v({node})={volts:.9f}\n" for node, volts in nodes.items() if not node.startswith("src_"))
 
 
-def reference_part(folder, name, header, cells, vdd, vddd, temp):
-    """VREF for every code at one temperature: after power-up the ladder pins step through codes 0 to 31, one
-    every CODE_TIME, with the track switches closed as in COOL, and VREF is taken at the end of each."""
-    run = folder / name
-    run.mkdir(exist_ok=True)
-    write_spiceinit(run)
-    pins = static_pins(pin_levels([0] * 5, ("trk_top", "trk_bot")))
-    sources = []
-    for bit, pin in enumerate(PINS[:5]):
-        points = ["0 0"]
-        for code in range(1, 32):
-            edge = SETTLE_TIME + (code - 1) * CODE_TIME + CODE_TIME
-            before, after = (code - 1) >> bit & 1, code >> bit & 1
-            points += [f"{edge}u {{vddd*{before}}}", f"{edge + 0.005}u {{vddd*{after}}}"]
-        sources.append(f"vsrc_{pin} src_{pin} 0 pwl " + " ".join(points))
-        pins = re.sub(rf"(?m)^vsrc_{pin} .*$", sources[-1], pins)
-    stop = SETTLE_TIME + 32 * CODE_TIME
-    measures = [f".meas tran vref_{code} find v(vref) at={SETTLE_TIME + (code + 1) * CODE_TIME - 0.01}u"
-                for code in range(32)]
-    def text(setting):
-        ramp, step = setting
-        body = "\n".join([pins, *measures, f".tran 0.5u {stop}u 0 {min(step, CODE_TIME / 20)}u"])
-        return deck(f"kelvin-crest VREF against code at {temp:.2f} C", header, cells, vdd, vddd, temp, body, ramp)
+class Bench:
+    """The macro in the bench frame at one corner, with the controller in d_cosim."""
 
-    found = st.values(retried(run, "reference.sp", text, POWER_UPS))
-    return {code: found.get(f"vref_{code}") for code in range(32)}
+    def __init__(self, folder, header, cells, vdd, vddd, vvp):
+        self.folder, self.header, self.cells, self.vdd, self.vddd, self.vvp = folder, header, cells, vdd, vddd, vvp
+        self.capacitors = [(device, plates) for device, plates in hold_nodes(cells) if device in CARRIED]
+        if len(self.capacitors) != len(CARRIED):
+            raise st.SimulationError(f"the netlist has {len(self.capacitors)} of the capacitors {CARRIED}")
+        self.tc = st.cmim_tc()
+
+    def folder_for(self, name):
+        run = self.folder / name
+        run.mkdir(exist_ok=True)
+        return run
+
+    def power_up(self, name, temp, levels):
+        """Every node voltage after VDD has ramped up from 0 V and the macro has settled with the controller's pins
+        held by DC sources. This is the only state of a search that starts from nothing."""
+        run = self.folder_for(name)
+        ramp, settle, step = POWER_UP
+        body = "\n".join([static_pins(levels), ".control",
+                          f"tran 0.5u {ramp + settle}u {ramp + settle - 0.02}u {step}u", "set wr_vecnames",
+                          "wrdata point.txt all", ".endc"])
+        text = deck(f"kelvin-crest power-up {name}", self.header, self.cells, self.vdd, self.vddd, temp, body)
+        (run / "point.sp").write_text(text.replace(f"vsupply vdd_pin 0 {self.vdd}\n",
+                                                   f"vsupply vdd_pin 0 pwl 0 0 {ramp}u {self.vdd}\n", 1))
+        checked_run(run / "point.sp", run)
+        nodes, _ = st.last_row(run / "point.txt")
+        if "vref" not in nodes:
+            raise st.SimulationError(f"{run}: the power-up has no vref")
+        return nodes
+
+    def operating_point(self, name, temp, levels, seed, tm=0):
+        """Every node voltage in an operating point with the controller's pins held by DC sources, seeded with the
+        node voltages of a settled state so that every latch stays where it was, or for the first point of a chain
+        with the detector's latch as after power-up. The controller in d_cosim has no usable operating point of its
+        own, so each segment starts from one of these."""
+        run = self.folder_for(name)
+        body = "\n".join([static_pins(levels), seeded(seed, "nodeset"), ".control", "op", "set wr_vecnames",
+                          "wrdata point.txt all", ".endc"])
+        (run / "point.sp").write_text(deck(f"kelvin-crest operating point {name}", self.header, self.cells, self.vdd,
+                                           self.vddd, temp, body, tm=tm, options=POINT_OPTIONS))
+        checked_run(run / "point.sp", run)
+        nodes, _ = st.last_row(run / "point.txt")
+        if "vref" not in nodes:
+            raise st.SimulationError(f"{run}: the operating point has no vref")
+        return nodes
+
+    def settled(self, name, temp, levels, ics, tm, stop_us):
+        """Every node voltage after stop_us with the controller's pins held by DC sources, from the node voltages
+        ics."""
+        run = self.folder_for(name)
+        body = "\n".join([static_pins(levels), seeded(ics, "ic"), ".control",
+                          f"tran 0.5u {stop_us}u {stop_us - 0.02}u {SEGMENT_STEP}u", "set wr_vecnames",
+                          "wrdata end.txt all", ".endc"])
+        (run / "settle.sp").write_text(deck(f"kelvin-crest settling {name}", self.header, self.cells, self.vdd,
+                                            self.vddd, temp, body, tm=tm))
+        checked_run(run / "settle.sp", run)
+        nodes, _ = st.last_row(run / "end.txt")
+        return nodes
+
+    def segment(self, name, temp, state, levels, stop_us, ics, tm=0, step_at=None, compare=False):
+        """One segment of a step, the controller loaded with state, starting from the node voltages ics. Returns every node voltage at its end, the supply power there, the
+        controller's state, and with compare the held and live detector inputs as the comparator fires."""
+        run = self.folder_for(name)
+        link = run / "ctrl.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(self.vvp)
+        write_state(run / "ctrl_state.in", state)
+        for old in ("ctrl_state.out", "end.txt"):
+            (run / old).unlink(missing_ok=True)
+        # Only the last 20 ns are kept, so that every node can be written at the end.
+        body = "\n".join([controller("./ctrl.vvp", levels, tm, state.get("force_code", 0), step_at),
+                          seeded(ics, "ic"), ".control",
+                          f"tran 0.1u {stop_us}u {(HEAT_END + SETTLE + AZ - 2) if compare else stop_us - 0.02}u "
+                          f"{SEGMENT_STEP}u",
+                          *(["set numdgt=12", f"meas tran held find v({HOLD_NODE}) when v(cmp)=0.6 rise=1",
+                             f"meas tran live find v({LIVE_NODE}) when v(cmp)=0.6 rise=1",
+                             "let live_minus_held = live - held", "print held live_minus_held"] if compare else []),
+                          "set wr_vecnames", "wrdata end.txt all", ".endc"])
+        (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", self.header, self.cells,
+                                             self.vdd, self.vddd, temp, body, tm=tm))
+        text = checked_run(run / "segment.sp", run)
+        nodes, branches = st.last_row(run / "end.txt")
+        if "vref" not in nodes or "vsupply#branch" not in branches:
+            raise st.SimulationError(f"{run}: the segment's end has no vref or supply current")
+        power = -nodes["vdd_pin"] * branches["vsupply#branch"]
+        found = comparator_inputs(text) if compare else None
+        if compare and found is None:
+            raise st.SimulationError(f"{run}: the comparator did not fire")
+        return nodes, power, read_state(run / "ctrl_state.out"), found
+
+    def carried(self, nodes, point, cold, hot):
+        """Node voltages for the start of a hot segment. The die warms for 80 ms, so the core and VREF start from
+        an operating point at the hot temperature. The hold and tap capacitors float through HEAT and keep the charge
+        that they had at the end of the cool segment, so the voltage across each is scaled by C(cold)/C(hot). Every
+        other node, the heater and the latches among them, continues from the cool segment's end."""
+        start = dict(nodes)
+        start.update({node: volts for node, volts in point.items() if node.startswith(CORE)})
+        ratio = st.cmim_ratio(cold, hot, self.tc)
+        for device, (plus, minus) in self.capacitors:
+            low = nodes.get(minus, 0.0)
+            charge(start, device, plus, low + ratio * (nodes[plus] - low))
+        return start
+
+    def discharged(self, nodes):
+        """Node voltages with the hold and tap capacitors at 0 V, as after power-up."""
+        start = dict(nodes)
+        for device, (plus, _) in self.capacitors:
+            charge(start, device, plus, 0.0)
+        return start
 
 
-def reference(folder, header, cells, vdd, vddd, ambient, pool):
-    """VREF at ambient and ambient + 30 K for every code, in two runs side by side. Returns a function that
-    waits for them."""
-    runs = {tag: pool.submit(reference_part, folder, f"reference_{tag}", header, cells, vdd, vddd, temp)
-            for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP))}
+def charge(nodes, device, plus, volts):
+    """Set a kit MIM capacitor's top plate. The capacitance sits behind a 55 mohm strip on the node device.1 inside
+    the kit's subcircuit, and the charge is that node's, so both are set."""
+    nodes[plus] = volts
+    nodes[f"{device}.1"] = volts
 
-    def result():
-        cold, hot = runs["cold"].result(), runs["hot"].result()
-        deltas, levels = {}, {}
-        for code in range(32):
-            if cold[code] is None or hot[code] is None:
-                raise st.SimulationError(f"the reference sweep has no VREF for code {code}")
-            deltas[code], levels[code] = hot[code] - cold[code], cold[code]
-        return deltas, levels
 
-    return result
+def comparator_inputs(text):
+    """(held, live minus held) in volts from a segment's log, or None when the comparator did not fire in it."""
+    found = st.values(text)
+    if "held" in found and "live_minus_held" in found:
+        return found["held"], found["live_minus_held"]
+    return None
 
 
 def hold_nodes(cells):
@@ -281,92 +323,162 @@ def hold_nodes(cells):
     return st.device_nodes(circuits, "kelvin_crest", "xdut", nodes, "cap_cmim")
 
 
-class Search:
-    """The closed-loop search, step by step, with cool segments run ahead of the hot ones.
+# REFERENCE SWEEP
 
-    The controller alone decides each step. A cool segment that ran ahead on the guess that the code steps up is
-    used only if the controller's state after the hot segment is that step up; any other state that is not DONE
-    fails the bench."""
+def reference_part(bench, name, temp, seed):
+    """VREF for every code at one temperature, with the track switches closed as in COOL: a DC sweep of a code
+    source whose bits drive the ladder pins, so that each code's operating point starts from the one before, and
+    the first from the settled state seed."""
+    run = bench.folder_for(name)
+    levels = pin_levels([0] * 5, ("trk_top", "trk_bot"))
+    pins = static_pins(levels)
+    for bit, pin in enumerate(PINS[:5]):
+        pins = re.sub(rf"(?m)^vsrc_{pin} .*$", f"bsrc_{pin} src_{pin} 0 v = {{vddd}} * (floor((v(code) + 0.5) / "
+                      f"{2 ** bit}) - 2 * floor((v(code) + 0.5) / {2 ** (bit + 1)}))", pins)
+    lines = [pins, "vcode code 0 0", seeded(seed, "nodeset"), ".control", "set numdgt=12",
+             "dc vcode 0 31 1"]
+    for code in range(32):
+        lines += [f"let vref_{code} = v(vref)[{code}]", f"print vref_{code}"]
+    lines.append(".endc")
+    (run / "reference.sp").write_text(deck(f"kelvin-crest VREF against code at {temp:.2f} C", bench.header,
+                                           bench.cells, bench.vdd, bench.vddd, temp, "\n".join(lines),
+                                           options=POINT_OPTIONS))
+    found = st.values(checked_run(run / "reference.sp", run))
+    missing = [code for code in range(32) if f"vref_{code}" not in found]
+    if missing:
+        raise st.SimulationError(f"{run}: no VREF for codes {missing}")
+    return {code: found[f"vref_{code}"] for code in range(32)}
 
-    KEPT = ("search_code", "test_step", "code", "done", "force_code", "wait_latched", "en_sync", "tm_sync")
 
-    def __init__(self, folder, header, cells, vdd, vddd, ambient, vvp, pool, log):
-        self.folder, self.header, self.cells, self.vdd, self.vddd = folder, header, cells, vdd, vddd
-        self.ambient, self.vvp, self.pool, self.log = ambient, vvp, pool, log
-        self.capacitors = hold_nodes(cells)
-        self.tc = st.cmim_tc()
+def reference(bench, ambient, submit, seed):
+    """The change of VREF over the heat step, and VREF at ambient, for every code."""
+    cold, hot = (submit(reference_part, bench, f"reference_{tag}", temp, seed)
+                 for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP)))
+    cold, hot = cold.result(), hot.result()
+    return {code: hot[code] - cold[code] for code in range(32)}, cold
 
-    def cool(self, step, rise, state):
-        """TRACK's last cycles, HOLD and the start of HEAT, from the tracking operating point at the step's code."""
-        name = f"step{step:02d}_cool"
-        temp = self.ambient + rise
-        levels = pin_levels(code_bits(state["search_code"]), TRACKING)
-        start = settled_point(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
-                              static_pins(levels))
+
+# JUDGEMENT
+
+def judge(flip, landed_code, landed_slope, low=FLIP_RANGE[0], high=FLIP_RANGE[1]):
+    """The search fails outright where the range ends make its code error meaningless."""
+    if flip is None:
+        raise st.SimulationError("the reference sweep has no sign flip: every code reads a positive slope")
+    if not low <= flip <= high:
+        raise st.SimulationError(f"the swept flip is code {flip}, outside codes {low} to {high}")
+    if landed_code == 0 and landed_slope == 0:
+        raise st.SimulationError("the search ended at code 0 with a negative slope, out of range at the bottom")
+    if landed_code == 31 and landed_slope == 1:
+        raise st.SimulationError("the search ended at code 31 with a positive slope, out of range at the top")
+
+
+def detector_error(found, swept):
+    """Live minus held as the comparator fires, less the swept change for the code, in volts."""
+    return found[1] - swept
+
+
+# CHAINS OF SEGMENTS
+
+class Chain:
+    """Steps of one run of the controller, each cool segment continuing from the last segment's end."""
+
+    def __init__(self, bench, tag, ambient, deltas, log, tm=0):
+        self.bench, self.tag, self.ambient, self.deltas, self.log, self.tm = bench, tag, ambient, deltas, log, tm
+        self.rise, self.nodes, self.index = 0.0, None, 0
+        self.powers, self.errors = [], []
+
+    def step(self, state):
+        """COOL's end to DECIDE at the state's ladder code. Returns the controller's state after DECIDE."""
+        self.index += 1
+        name = f"{self.tag}{self.index:02d}"
+        code = state["force_code"] if state.get("test_step") else state["search_code"]
+        cold = self.ambient + self.rise
         state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
-        nodes, power, after = transient(self.folder, name, self.header, self.cells, self.vdd, self.vddd, temp,
-                                        self.vvp, state, levels, TRACK_TAIL + HOLD + HEAT_START, start)
+        levels = pin_levels(code_bits(code), TRACKING + (("sel_hold",) if self.tm else ()))
+        # With TM high the macro's operating point does not converge, so a test step's point is taken with TM low
+        # and the test mux is then switched on for TM_SETTLE in a transient of the tracking state.
+        point = self.bench.operating_point(f"{name}_point", cold, levels, self.nodes)
+        start = self.bench.settled(f"{name}_mux_on", cold, levels, point, self.tm, TM_SETTLE) if self.tm else point
+        nodes, power, after, _ = self.bench.segment(f"{name}_cool", cold, state, levels,
+                                                    TRACK_TAIL + HOLD + HEAT_START, start, tm=self.tm)
         if after["phase"] != PHASE["heat"]:
-            raise st.SimulationError(f"step {step}: the cool segment ended in phase {after['phase']}, not HEAT")
-        return temp, nodes, power, after, start
-
-    def hot(self, step, cold, rise, nodes, after):
-        """The end of HEAT, SETTLE, AZ, COMPARE and DECIDE at the hot temperature, from the cool segment's last node
-        voltages, with each of the detector's MIM capacitors carrying its charge."""
+            raise st.SimulationError(f"{name}: the cool segment ended in phase {after['phase']}, not HEAT")
+        rise = st.heat(self.rise, power, T_WAIT)
         hot = self.ambient + rise
-        ratio = st.cmim_ratio(cold, hot, self.tc)
-        start = dict(nodes)
-        for device, (plus, minus) in self.capacitors:
-            if device.startswith(CARRIED):
-                low = nodes.get(minus, 0.0)
-                start[plus] = low + ratio * (nodes[plus] - low)
-        levels = pin_levels(code_bits(after["search_code"]), HEATING)
+        point = self.bench.operating_point(f"{name}_hot_point", hot, levels, point)
+        if self.tm:
+            point = self.bench.settled(f"{name}_hot_mux_on", hot, levels, point, self.tm, TM_SETTLE)
+        levels = pin_levels(code_bits(code), HEATING + (("sel_hold",) if self.tm else ()))
         levels["heat_alive"] = after.get("heat_alive", 0)
-        state = after | {"count": HEAT_END - 1}
-        return transient(self.folder, f"step{step:02d}_hot", self.header, self.cells, self.vdd, self.vddd, hot,
-                         self.vvp, state, levels, HEAT_END + SETTLE + AZ + COMPARE + DECIDE + 4, start)
-
-    def run(self, start):
-        """Steps until DONE. Cool segments run ahead on the guess that the code steps up, LOOKAHEAD steps at most
-        beyond the last decided one, and each hot segment starts as soon as its cool segment ends."""
-        cooling, heating, rises, guesses, power = {}, {}, {1: 0.0}, {1: start}, {}
-        cooling[1] = self.pool.submit(self.cool, 1, 0.0, start)
-        step, decided, began = 1, 0, time.time()
-        while True:
-            if step in cooling and step - decided <= LOOKAHEAD:
-                cold, nodes, power[step], after, _ = cooling.pop(step).result()
-                rise = st.heat(rises[step], power[step], T_WAIT)
-                heating[step] = (cold, rise, self.pool.submit(self.hot, step, cold, rise, nodes, after))
-                if after["search_code"] < 31:
-                    rises[step + 1] = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
-                    guesses[step + 1] = after | {"search_code": after["search_code"] + 1, "slope": 1}
-                    cooling[step + 1] = self.pool.submit(self.cool, step + 1, rises[step + 1], guesses[step + 1])
-                step += 1
-                continue
-            decided += 1
-            cold, rise, future = heating.pop(decided)
-            _, _, final = future.result()
-            self.log(f"step {decided}: code {guesses[decided]['search_code']}, {cold:.2f} to {self.ambient + rise:.2f} C, "
-                     f"heater {power[decided] * 1e3:.1f} mW, slope {final.get('slope')}, done {final.get('done')}, "
-                     f"{time.time() - began:.0f} s from the start")
-            if final.get("done"):
-                for _, _, other in heating.values():
-                    other.cancel()
-                for other in cooling.values():
-                    other.cancel()
-                return final, decided, [power[key] for key in sorted(power) if key <= decided]
-            if final["phase"] != PHASE["cool"] or decided >= 32:
-                raise st.SimulationError(f"step {decided}: the controller went to phase {final['phase']}, "
-                                         "neither COOL nor done")
-            if decided + 1 not in guesses:
-                raise st.SimulationError(f"step {decided}: code 31 with a positive slope did not end the search")
-            differs = [key for key in self.KEPT if final.get(key) != guesses[decided + 1].get(key)]
-            if differs:
-                raise st.SimulationError(f"step {decided}: the controller's next state differs from a step up in "
-                                         f"{differs}")
+        # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
+        # and before the track switches move, since the next step starts from an operating point in any case.
+        self.nodes, _, final, found = self.bench.segment(
+            f"{name}_hot", hot, after | {"count": HEAT_END - 1}, levels,
+            HEAT_END + SETTLE + AZ + COMPARE + DECIDE - 0.497, self.bench.carried(nodes, point, cold, hot),
+            tm=self.tm, compare=True)
+        error = detector_error(found, self.deltas[code])
+        self.powers.append(power)
+        self.errors.append(error)
+        self.rise = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
+        self.log(f"{name}: code {code}, {cold:.2f} to {hot:.2f} C, heater {power * 1e3:.1f} mW, live - held "
+                 f"{found[1] * 1e6:+.1f} uV, swept {self.deltas[code] * 1e6:+.1f} uV, detector error "
+                 f"{error * 1e6:+.1f} uV, slope {final.get('slope')}, vote {final.get('vote')} lead "
+                 f"{final.get('lead')}, done {final.get('done')}")
+        return final
 
 
-def build_controller(folder):
+def closed_loop(bench, ambient, deltas, start_code, seed, log):
+    """The search from start_code to DONE. Returns the final state, the number of steps and the chain."""
+    chain = Chain(bench, "step", ambient, deltas, log)
+    chain.nodes = seed
+    state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": 0, "lead": 0, "tally": 0,
+             "test_step": 0, "code": 16, "done": 0, "slope": 1, "force_code": 0, "wait_latched": 0,
+             "en_meta": 1, "en_sync": 1, "tm_sync": 0}
+    for _ in range(MAX_STEPS):
+        state = chain.step(state)
+        if state.get("done"):
+            return state, chain.index, chain
+        if state["phase"] != PHASE["cool"]:
+            raise st.SimulationError(f"step {chain.index}: the controller went to phase {state['phase']}, "
+                                     "neither COOL nor done")
+    raise st.SimulationError(f"the search did not end within {MAX_STEPS} steps")
+
+
+def test_mode(bench, ambient, deltas, codes, seed, log):
+    """Single steps in test mode at the given forced codes, the first from IDLE after power-up, with the hold and tap
+    capacitors still at 0 V. Returns the slope that each step read."""
+    chain = Chain(bench, "test", ambient, deltas, log, tm=1)
+    first = codes[0]
+    idle = pin_levels(code_bits(first), ("sel_vref",))
+    # The detector floats most of its nodes in IDLE, which leaves no operating point there, and the core's point
+    # with the test mux on does not converge from the kit's defaults. The step from IDLE therefore starts from the
+    # tracking point in normal mode, and TM and the controller's IDLE pins take over at once.
+    tracking = pin_levels(code_bits(first), TRACKING)
+    tracked = bench.operating_point("test_track", ambient, tracking, seed)
+    chain.nodes = bench.discharged(tracked)
+    held = chain.nodes[HOLD_NODE]
+    state = {"phase": PHASE["idle"], "count": 0, "search_code": 0, "vote": 0, "lead": 0, "tally": 0,
+             "test_step": 0, "code": 16, "done": 0, "slope": 0, "force_code": first, "wait_latched": 0,
+             "en_meta": 1, "en_sync": 1, "tm_meta": 1, "tm_sync": 1, "step_meta": 0, "step_sync": 0, "step_last": 0}
+    edge, _, state, _ = bench.segment("test_step_edge", ambient, state, idle, STEP_EDGE, chain.nodes, tm=1,
+                                      step_at=0.2)
+    if state["phase"] != PHASE["cool"] or not state["test_step"]:
+        raise st.SimulationError(f"a STEP edge in IDLE led to phase {state['phase']}, not a COOL test step")
+    log(f"test mode: hold node at {held:.3f} V in IDLE, {edge[HOLD_NODE]:.3f} V {STEP_EDGE} us after the STEP "
+        f"edge, VREF {edge['vref']:.3f} V")
+    # COOL lasts 80 ms, so the first step's point is seeded with the settled tracking point rather than with the
+    # node voltages a few microseconds into COOL.
+    chain.nodes = tracked
+    slopes = []
+    for code in codes:
+        state = chain.step(state | {"force_code": code, "test_step": 1, "step_sync": 1, "step_last": 1})
+        if state["phase"] != PHASE["idle"] or state.get("done"):
+            raise st.SimulationError(f"the test step at code {code} ended in phase {state['phase']}, not IDLE")
+        slopes.append(state["slope"])
+    return slopes, chain
+
+
+def build_controller():
     vvp = ROOT / "build" / "cosim" / "trim_ctrl_cosim.vvp"
     done = subprocess.run(["bash", str(ROOT / "tb" / "cosim" / "build.sh")], capture_output=True, text=True)
     if done.returncode != 0 or not vvp.exists():
@@ -378,28 +490,52 @@ def main():
     argparse.ArgumentParser(description="closed-loop self-trim search on transistors").parse_args()
     folder, header, cells, vdd, vddd, temp = setting()
     ambient = st.trim_ambient(temp)
-    vvp = build_controller(folder)
+    bench = Bench(folder, header, cells, vdd, vddd, build_controller())
     started = time.time()
 
     def log(line):
-        print(line, file=sys.stderr, flush=True)
+        print(f"{time.time() - started:6.0f} s  {line}", file=sys.stderr, flush=True)
 
-    start = {"phase": PHASE["track"], "count": TRACK - 1, "search_code": 0, "test_step": 0, "code": 16, "done": 0,
-             "slope": 0, "force_code": 16, "wait_latched": 0, "en_meta": 1, "en_sync": 1, "tm_sync": 0}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        sweep = reference(folder, header, cells, vdd, vddd, ambient, pool)
-        final, steps, power = Search(folder, header, cells, vdd, vddd, ambient, vvp, pool, log).run(start)
-        deltas, levels = sweep()
+    # The one power-up, at the middle code, seeds the sweep and both chains, whose first points move it to their
+    # codes. A failure anywhere ends every other run at once.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        def failed(done):
+            if done.exception():
+                log(f"failed: {done.exception()}")
+                st.stop_all()
 
-    flip = st.flip_code(deltas)
-    flip = 32 if flip is None else flip
-    for code in range(32):
-        log(f"code {code:2d}: VREF {levels[code]:.6f} V, change over the heat step {deltas[code] * 1e6:+8.1f} uV")
+        def submit(*work):
+            future = pool.submit(*work)
+            future.add_done_callback(failed)
+            return future
+
+        try:
+            first = bench.power_up("power_up", ambient, pin_levels(code_bits(16), TRACKING))
+            deltas, levels = reference(bench, ambient, submit, first)
+            for code in range(32):
+                log(f"code {code:2d}: VREF {levels[code]:.6f} V, change over the heat step "
+                    f"{deltas[code] * 1e6:+8.1f} uV")
+            flip = st.flip_code(deltas)
+            judge(flip, None, None)
+            start = max(flip - START_BELOW, 0)
+            testing = submit(test_mode, bench, ambient, deltas, (flip - 1, flip + 1), first, log)
+            final, steps, chain = closed_loop(bench, ambient, deltas, start, first, log)
+            slopes, test_chain = testing.result()
+        except st.SimulationError:
+            st.stop_all()
+            raise
+
+    judge(flip, final["code"], final["slope"])
+    wrong = int(slopes[0] != 1) + int(slopes[1] != 0)
+    errors = chain.errors + test_chain.errors
     print(f"reference_code = {flip}")
+    print(f"start_code = {start}")
     print(f"landed_code = {final['code']}")
     print(f"landed_slope = {final['slope']}")
     print(f"code_error = {final['code'] - flip}")
-    print(f"heater_w = {sum(power) / len(power):.6f}")
+    print(f"testmode_errors = {wrong}")
+    print(f"detector_step_uv = {max(abs(error) for error in errors) * 1e6:.2f}")
+    print(f"heater_w = {sum(chain.powers) / len(chain.powers):.6f}")
     print(f"steps = {steps}")
     print(f"ambient_c = {ambient}")
     print(f"search_minutes = {(time.time() - started) / 60:.2f}")
@@ -410,4 +546,5 @@ if __name__ == "__main__":
         main()
     except st.SimulationError as error:
         print(f"search failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        st.stop_all()
+        os._exit(1)

@@ -2,6 +2,7 @@ import math
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,21 +36,40 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERRORS.search(line)]
 
 
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+
+
 def run(deck, folder, minutes=20):
     """Run one deck in batch mode in its own folder and return its log; any error raises."""
     folder = Path(folder)
     log = folder / (Path(deck).stem + ".log")
+    process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL, text=True)
+    with RUNNING_LOCK:
+        RUNNING.add(process)
     try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
-                              timeout=minutes * 60, stdin=subprocess.DEVNULL)
+        text, _ = process.communicate(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
+        process.kill()
+        process.communicate()
         raise SimulationError(f"{deck} ran out of its {minutes} minutes") from None
-    text = done.stdout + done.stderr
+    finally:
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
     log.write_text(text)
-    if done.returncode != 0 or errors(text):
-        found = errors(text) or [f"exit code {done.returncode}"]
+    if process.returncode != 0 or errors(text):
+        found = errors(text) or [f"exit code {process.returncode}"]
         raise SimulationError(f"{deck}: {found[0]} (see {log})")
     return text
+
+
+def stop_all():
+    """End every ngspice run that this process started and that still runs, so that a failure in one thread does
+    not leave the others simulating."""
+    with RUNNING_LOCK:
+        for process in RUNNING:
+            process.kill()
 
 
 # SPICE HIERARCHY
@@ -154,34 +174,23 @@ def flip_code(deltas):
     return None
 
 
-def mean_power(times, volts, amps, start, stop):
-    """Mean of volts * amps between start and stop, trapezoidal; amps as drawn from the supply."""
-    points = [(t, v * a) for t, v, a in zip(times, volts, amps) if start <= t <= stop]
-    if len(points) < 2:
-        raise SimulationError(f"fewer than two points between {start} and {stop} s")
-    area = sum((t1 - t0) * (p0 + p1) / 2 for (t0, p0), (t1, p1) in zip(points, points[1:]))
-    return area / (points[-1][0] - points[0][0])
-
-
 def wrdata_row(path, index):
-    """({node: volts}, {branch: amps}) of one row of an ngspice wrdata file written with wr_vecnames."""
+    """({node: volts}, {branch: amps}) of one row of an ngspice wrdata file written with wr_vecnames.
+
+    wrdata writes each vector beside its scale (time in a transient, the first vector in an operating point), so
+    the file holds pairs of columns, and only the second of each pair is read."""
     lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
     if len(lines) < 2:
         raise SimulationError(f"{path} has no data")
     names, words = lines[0].split(), lines[1:][index].split()
-    if len(names) != len(words):
-        raise SimulationError(f"{path}: {len(names)} names but {len(words)} values")
+    if len(names) != len(words) or len(names) % 2:
+        raise SimulationError(f"{path}: {len(names)} names but {len(words)} values, not in pairs")
     nodes, branches = {}, {}
-    for name, word in zip(names, words):
+    for name, word in zip(names[1::2], words[1::2]):
         if not re.fullmatch(NUMBER, word):
             raise SimulationError(f"{path}: '{word}' is not a number")
-        if name != "time":
-            (branches if "#" in name else nodes)[name.lower()] = float(word)
+        (branches if "#" in name else nodes)[name.lower()] = float(word)
     return nodes, branches
-
-
-def first_row(path):
-    return wrdata_row(path, 0)[0]
 
 
 def last_row(path):

@@ -41,6 +41,16 @@ module trim_ctrl (
   localparam logic [19:0] WAIT_BASE = 20'd80000;  // 80 ms at 1 MHz
   localparam logic [4:0]  MID_CODE  = 5'd16;
 
+  // VOTES
+  // A code that first reads a negative slope is compared again until one sign
+  // leads by VOTE_MARGIN, and so is the code below it once that is confirmed.
+  // The cap is odd, so the lead is never zero when it is reached.
+  localparam logic [1:0]  CLIMB       = 2'd0;   // one compare a code
+  localparam logic [1:0]  CONFIRM     = 2'd1;   // voting at the first negative code
+  localparam logic [1:0]  BELOW       = 2'd2;   // voting at the code below a confirmed one
+  localparam int          VOTE_MARGIN = 3;
+  localparam int          VOTE_CAP    = 15;
+
   // Phase length minus one, since the counter runs down to zero.
   function automatic logic [19:0] phase_last(input logic [3:0] phase_value,
                                              input logic [1:0] wait_value);
@@ -75,9 +85,10 @@ module trim_ctrl (
     zero     = (phase_value == AZ);
     compare  = (phase_value == COMPARE);
 
+    // The hold buffer takes TEST for the whole test step, so that the change of
+    // its load kicks C_H while it still tracks, not after the sample.
     ptat_sel = tm_value && ptat_value;
-    hold_sel = tm_value && !ptat_value && test_value &&
-               (phase_value >= HEAT) && (phase_value <= DECIDE);
+    hold_sel = tm_value && !ptat_value && test_value && (phase_value != IDLE);
     vref_sel = tm_value && !ptat_sel && !hold_sel;
 
     phase_controls = {heat, detector, top, bottom, zero, compare, vref_sel, hold_sel, ptat_sel};
@@ -131,6 +142,9 @@ module trim_ctrl (
   logic        test_step;      // running step was started by STEP
   logic [4:0]  search_code;
   logic [4:0]  force_code;
+  logic [1:0]  vote;           // CLIMB, CONFIRM or BELOW
+  logic signed [4:0] lead;     // positive minus negative readings of this vote
+  logic [3:0]  tally;          // compares in this vote
 
   logic [3:0]  phase_next;
   logic [19:0] count_next;
@@ -141,6 +155,19 @@ module trim_ctrl (
   logic [4:0]  code_next;
   logic        slope_next;
   logic        done_next;
+  logic [1:0]  vote_next;
+  logic signed [4:0] lead_next;
+  logic [3:0]  tally_next;
+
+  // vote after this compare
+  logic signed [4:0] lead_now;
+  logic [3:0]        tally_now;
+  logic              vote_over;
+
+  assign lead_now  = lead + (slope_sync ? 5'sd1 : -5'sd1);
+  assign tally_now = tally + 4'd1;
+  assign vote_over = (lead_now >= VOTE_MARGIN) || (lead_now <= -VOTE_MARGIN) ||
+                     (tally_now >= VOTE_CAP);
 
   // NEXT STATE
   always_comb begin
@@ -153,6 +180,9 @@ module trim_ctrl (
     code_next   = code;
     slope_next  = slope;
     done_next   = done;
+    vote_next   = vote;
+    lead_next   = lead;
+    tally_next  = tally;
 
     if (phase == IDLE) begin
       force_next = code_force;
@@ -162,6 +192,10 @@ module trim_ctrl (
         wait_next   = wait_sel;
         test_next   = 1'b0;
         search_next = 5'd0;
+        done_next   = 1'b0;
+        vote_next   = CLIMB;
+        lead_next   = '0;
+        tally_next  = '0;
       end else if (en_sync && tm_sync && step_rise) begin
         phase_next = COOL;
         count_next = phase_last(COOL, wait_sel);
@@ -186,15 +220,65 @@ module trim_ctrl (
       if (test_step) begin
         phase_next = IDLE;
         test_next  = 1'b0;
-      end else if (slope_sync && search_code != 5'd31) begin
-        phase_next  = COOL;
-        count_next  = phase_last(COOL, wait_sel);
-        wait_next   = wait_sel;
-        search_next = search_code + 5'd1;
+
+      end else if (vote == CLIMB) begin
+        if (slope_sync && search_code != 5'd31) begin
+          phase_next  = COOL;
+          search_next = search_code + 5'd1;
+        end else if (slope_sync) begin
+          phase_next = IDLE;
+          code_next  = search_code;
+          done_next  = 1'b1;
+        end else begin
+          phase_next = COOL;
+          vote_next  = CONFIRM;
+          lead_next  = -5'sd1;
+          tally_next = 4'd1;
+        end
+
+      end else if (!vote_over) begin
+        phase_next = COOL;
+        lead_next  = lead_now;
+        tally_next = tally_now;
+
+      // a vote has ended
       end else begin
-        phase_next = IDLE;
-        code_next  = search_code;
-        done_next  = 1'b1;
+        lead_next  = '0;
+        tally_next = '0;
+        if (lead_now > 0 && vote == CONFIRM) begin
+          // a false negative reading: climb on
+          slope_next = 1'b1;
+          if (search_code != 5'd31) begin
+            phase_next  = COOL;
+            vote_next   = CLIMB;
+            search_next = search_code + 5'd1;
+          end else begin
+            phase_next = IDLE;
+            code_next  = search_code;
+            done_next  = 1'b1;
+          end
+        end else if (lead_now > 0) begin
+          // the code below is positive, so the one above is the landing
+          phase_next = IDLE;
+          slope_next = 1'b0;
+          code_next  = search_code + 5'd1;
+          done_next  = 1'b1;
+        end else if (search_code != 5'd0) begin
+          phase_next  = COOL;
+          slope_next  = 1'b0;
+          vote_next   = BELOW;
+          search_next = search_code - 5'd1;
+        end else begin
+          phase_next = IDLE;
+          slope_next = 1'b0;
+          code_next  = 5'd0;
+          done_next  = 1'b1;
+        end
+      end
+
+      if (phase_next == COOL) begin
+        count_next = phase_last(COOL, wait_sel);
+        wait_next  = wait_sel;
       end
 
     end else begin
@@ -215,6 +299,9 @@ module trim_ctrl (
       wait_latched <= '0;
       test_step    <= 1'b0;
       search_code  <= '0;
+      vote         <= CLIMB;
+      lead         <= '0;
+      tally        <= '0;
       force_code   <= MID_CODE;
       code         <= MID_CODE;
       slope        <= 1'b0;
@@ -228,6 +315,9 @@ module trim_ctrl (
       wait_latched <= wait_next;
       test_step    <= test_next;
       search_code  <= search_next;
+      vote         <= vote_next;
+      lead         <= lead_next;
+      tally        <= tally_next;
       force_code   <= force_next;
       code         <= code_next;
       slope        <= slope_next;

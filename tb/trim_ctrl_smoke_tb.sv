@@ -39,16 +39,35 @@ module trim_ctrl_smoke_tb;
       #1 release dut.count;
     end
 
-  // DETECTOR STAND-IN
-  // The slope is positive below code 7. The latch output is valid shortly
-  // after cmp rises and returns to zero after cmp falls.
-  always @(posedge cmp) #150 slope_in = (lad < 5'd7);
-  always @(negedge cmp) #80 slope_in = 1'b0;
-
   // HEAT CHECKS
   int heat_cycles, alive_toggles;
   always @(posedge clk) if (heat_on) heat_cycles++;
   always @(heat_alive) alive_toggles++;
+
+  // DETECTOR STAND-IN
+  // The slope is positive below code 7. The latch output is valid shortly
+  // after cmp rises and returns to zero after cmp falls. flip_at inverts one
+  // reading, counted from the start of a search, to stand for noise.
+  int compares = 0;
+  int flip_at = -1;
+  always @(posedge cmp) begin
+    #150 slope_in = (lad < 5'd7) ^ (compares == flip_at);
+    compares++;
+  end
+  always @(negedge cmp) #80 slope_in = 1'b0;
+
+  task automatic search(input int flipped);
+    compares = 0;
+    flip_at = flipped;
+    heat_cycles = 0;
+    alive_toggles = 0;
+    trim_start = 1'b1;
+    #3000 trim_start = 1'b0;
+    #3000;
+    check("done cleared when a search starts", !done);
+    wait (done);
+    #3000;
+  endtask
 
   initial begin
     // RESET
@@ -57,22 +76,34 @@ module trim_ctrl_smoke_tb;
     check("reset code mid-scale", code == 5'd16 && lad == 5'd16 && !done);
 
     // SEARCH
+    // Codes 0 to 6 read once, code 7 three times and code 6 three times more.
     en = 1'b1;
-    #3000 trim_start = 1'b1;
-    #3000 trim_start = 1'b0;
-    wait (done);
-    #3000;
+    search(-1);
     check("search ends at code 7", done && code == 5'd7 && !slope && lad == 5'd7);
-    check("heat_alive toggles with heat_on", heat_cycles == 8 * 20 && alive_toggles >= 8 * 20 - 1);
+    check("votes at codes 7 and 6", compares == 13);
+    check("heat_alive toggles with heat_on", heat_cycles == 13 * 20 && alive_toggles >= 13 * 20 - 1);
 
-    // EN LOW IN HEAT
+    // a false negative reading at code 3 is outvoted
+    search(3);
+    check("false negative at code 3 outvoted", done && code == 5'd7 && !slope && compares == 17);
+
+    // a false positive reading at code 7 is caught from code 8 downwards
+    search(7);
+    check("false positive at code 7 caught", done && code == 5'd7 && !slope && compares == 17);
+
+    // EN LOW
+    en = 1'b0;
+    #5000;
+    check("en low in idle keeps code and done", code == 5'd7 && done && lad == 5'd7);
+    en = 1'b1;
+    #5000;
     trim_start = 1'b1;
     #3000 trim_start = 1'b0;
     wait (heat_on);
     #5000 en = 1'b0;
     #3500;
     check("en low turns heat_on off", !heat_on && dut.phase == 4'd0);
-    check("en low keeps code and done", code == 5'd7 && done && lad == 5'd7);
+    check("en low in a search keeps the code, done stays cleared", code == 5'd7 && !done && lad == 5'd7);
 
     if (failures == 0) $display("PASS trim_ctrl smoke");
     else $fatal(1, "FAIL trim_ctrl smoke, %0d failures", failures);

@@ -59,34 +59,91 @@ def test_header_temperature_replaced():
     assert ".temp 27" not in out and out.rstrip().endswith(".temp 56.2500")
 
 
-# RETRIES
+# JUDGEMENT
 
-def test_retried_moves_on_only_after_a_time_step_stop(tmp_path, monkeypatch):
-    calls = []
-
-    def fake_run(deck, folder):
-        calls.append(deck.read_text())
-        if len(calls) == 1:
-            raise st.SimulationError("deck: doAnalyses: TRAN:  Timestep too small; time = 1e-5")
-        return "done"
-
-    monkeypatch.setattr(st, "run", fake_run)
-    assert search.retried(tmp_path, "a.sp", lambda step: f"step {step}", (0.5, 0.2, 0.1)) == "done"
-    assert calls == ["step 0.5", "step 0.2"]
-    assert (tmp_path / "a.sp.stop1.log").exists()
+def test_judge_passes_a_landing_inside_the_range():
+    search.judge(16, 16, 0)
+    search.judge(2, 3, 0)
+    search.judge(29, 29, 0)
 
 
-def test_retried_keeps_other_failures_and_the_last_stop(tmp_path, monkeypatch):
-    def other(deck, folder):
-        raise st.SimulationError("deck: Error: no such vector")
-
-    monkeypatch.setattr(st, "run", other)
-    with pytest.raises(st.SimulationError, match="no such vector"):
-        search.retried(tmp_path, "a.sp", str, (1, 2))
-
-    def always(deck, folder):
-        raise st.SimulationError("Timestep too small")
-
-    monkeypatch.setattr(st, "run", always)
+@pytest.mark.parametrize("flip", [None, 0, 1, 30, 31])
+def test_judge_fails_a_missing_or_edge_flip(flip):
     with pytest.raises(st.SimulationError):
-        search.retried(tmp_path, "a.sp", str, (1, 2))
+        search.judge(flip, 16, 0)
+
+
+def test_judge_fails_the_bottom_end():
+    with pytest.raises(st.SimulationError, match="bottom"):
+        search.judge(2, 0, 0)
+    search.judge(2, 0, 1)
+
+
+def test_judge_fails_the_top_end():
+    with pytest.raises(st.SimulationError, match="top"):
+        search.judge(29, 31, 1)
+    search.judge(29, 31, 0)
+
+
+# DETECTOR READINGS
+
+def test_comparator_inputs_from_a_log():
+    text = "noise\nheld = 1.199758824e+00\nlive_minus_held = -1.2345e-04\n"
+    assert search.comparator_inputs(text) == (1.199758824, -1.2345e-04)
+    assert search.comparator_inputs("held = 1.2\n") is None
+
+
+def test_detector_error_sign():
+    assert search.detector_error((1.2, 150e-6), 100e-6) == pytest.approx(50e-6)
+    assert search.detector_error((1.2, -150e-6), -100e-6) == pytest.approx(-50e-6)
+
+
+def test_comparator_inputs_refuse_a_garbled_number():
+    with pytest.raises(st.SimulationError):
+        search.comparator_inputs("held = 1.2\nlive_minus_held = nan(ind)\n")
+
+
+# SEEDS AND TEST MODE
+
+def test_seeded_leaves_out_static_sources():
+    text = search.seeded({"vref": 1.2, "src_lad0": 1.2, "xdut.hold": 0.5}, "nodeset")
+    assert text == ".nodeset v(vref)=1.200000000\n.nodeset v(xdut.hold)=0.500000000\n"
+
+
+def test_controller_pins_in_test_mode():
+    levels = search.pin_levels(search.code_bits(17), ("sel_vref",))
+    text = search.controller("./ctrl.vvp", levels, tm=1, force=17, step_at=0.2)
+    assert "actrl [clk por_digital one zero zero zero one one zero zero zero one step_digital slope_digital]" in text
+    assert "vstep step_source 0 pwl 0 0 0.2u 0" in text
+    text = search.controller("./ctrl.vvp", levels)
+    assert "actrl [clk por_digital one zero zero zero zero zero zero zero zero zero zero slope_digital]" in text
+
+
+# CARRIED CHARGE
+
+class Stand:
+    """The parts of a Bench that carried() reads: one hold capacitor to ground and the kit's TC."""
+    capacitors = [("xdut.xdet.xch", ["xdut.hold", "0"])]
+    tc = (3.6e-6, 0.0, 27.0)
+
+
+def test_charge_sets_the_plate_and_the_kit_node():
+    nodes = {"xdut.hold": 1.2}
+    search.charge(nodes, "xdut.xdet.xch", "xdut.hold", 0.5)
+    assert nodes == {"xdut.hold": 0.5, "xdut.xdet.xch.1": 0.5}
+
+
+def test_carried_scales_the_hold_charge_and_takes_the_core_hot():
+    cool = {"xdut.hold": 1.2, "xdut.xdet.xch.1": 1.2, "vref": 1.19, "xdut.xheat.gate": 1.3}
+    point = {"vref": 1.1906, "xdut.xcore.a": 0.6, "xdut.xheat.gate": 0.0, "xdut.hold": 0.9}
+    start = search.Bench.carried(Stand(), cool, point, 27.0, 57.0)
+    shift = 1.2 * 3.6e-6 * 30 / (1 + 3.6e-6 * 30)
+    assert start["xdut.hold"] == pytest.approx(1.2 - shift, abs=1e-9)
+    assert start["xdut.xdet.xch.1"] == start["xdut.hold"]
+    assert start["vref"] == 1.1906 and start["xdut.xcore.a"] == 0.6
+    assert start["xdut.xheat.gate"] == 1.3
+
+
+def test_discharged_empties_the_capacitors():
+    start = search.Bench.discharged(Stand(), {"xdut.hold": 1.2, "vref": 1.2})
+    assert start == {"xdut.hold": 0.0, "xdut.xdet.xch.1": 0.0, "vref": 1.2}

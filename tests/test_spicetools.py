@@ -64,21 +64,6 @@ def test_cmim_card_missing(tmp_path):
         st.cmim_tc(tmp_path)
 
 
-# POWER
-
-def test_mean_power_of_a_ramp():
-    times = [0, 1, 2, 3, 4]
-    volts = [3.3] * 5
-    amps = [0, 0.1, 0.2, 0.3, 0.4]
-    assert st.mean_power(times, volts, amps, 2, 4) == pytest.approx(3.3 * 0.3)
-    assert st.mean_power(times, volts, amps, 0, 2) == pytest.approx(3.3 * 0.1)
-
-
-def test_mean_power_needs_points():
-    with pytest.raises(st.SimulationError):
-        st.mean_power([0, 1], [1, 1], [1, 1], 5, 6)
-
-
 # LOG PARSING
 
 def test_values_takes_last_and_lowers_names():
@@ -119,23 +104,26 @@ def test_cmim_nodes_through_the_hierarchy():
 
 # WRDATA
 
-def test_first_row_takes_nodes_of_the_first_point(tmp_path):
+def test_operating_point_pairs_take_the_values(tmp_path):
     path = tmp_path / "point.txt"
-    path.write_text(" time a b time vdd#branch\n 0 1.0 0.3 0 -7e-4\n 1e-9 1.0 0.47 1e-9 -5e-4\n")
-    assert st.first_row(path) == {"a": 1.0, "b": 0.3}
+    path.write_text(" a a a b a vdd#branch\n 1.0 1.0 1.0 0.3 1.0 -7e-4\n")
+    assert st.last_row(path) == ({"a": 1.0, "b": 0.3}, {"vdd#branch": -7e-4})
 
 
-def test_first_row_refuses_short_or_garbled(tmp_path):
+def test_rows_refuse_short_unpaired_or_garbled(tmp_path):
     path = tmp_path / "point.txt"
-    path.write_text(" time a b\n")
+    path.write_text(" time a time b\n")
     with pytest.raises(st.SimulationError):
-        st.first_row(path)
-    path.write_text(" time a b\n 0 1.0\n")
+        st.last_row(path)
+    path.write_text(" time a time b\n 0 1.0 0\n")
     with pytest.raises(st.SimulationError):
-        st.first_row(path)
-    path.write_text(" time a b\n 0 1.0 x\n")
+        st.last_row(path)
+    path.write_text(" time a b\n 0 1.0 2.0\n")
     with pytest.raises(st.SimulationError):
-        st.first_row(path)
+        st.last_row(path)
+    path.write_text(" time a time b\n 0 1.0 0 x\n")
+    with pytest.raises(st.SimulationError):
+        st.last_row(path)
 
 
 def test_last_row_splits_nodes_and_branches(tmp_path):

@@ -41,6 +41,9 @@ module trim_ctrl_cosim (
         "wait_latched": dut.wait_latched = value;
         "test_step":    dut.test_step = value;
         "search_code":  dut.search_code = value;
+        "vote":         dut.vote = value;
+        "lead":         dut.lead = value;
+        "tally":        dut.tally = value;
         "force_code":   dut.force_code = value;
         "code":         dut.code = value;
         "slope":        dut.slope = value;
@@ -96,6 +99,9 @@ module trim_ctrl_cosim (
       dut.wait_latched = 2'd0;
       dut.test_step = 1'b0;
       dut.search_code = 5'd0;
+      dut.vote = 2'd0;
+      dut.lead = 5'sd0;
+      dut.tally = 4'd0;
       dut.force_code = 5'd16;
       dut.code = 5'd16;
       dut.slope = 1'b0;
@@ -135,6 +141,9 @@ module trim_ctrl_cosim (
     $fdisplay(out_file, "wait_latched %0d", dut.wait_latched);
     $fdisplay(out_file, "test_step %0d", dut.test_step);
     $fdisplay(out_file, "search_code %0d", dut.search_code);
+    $fdisplay(out_file, "vote %0d", dut.vote);
+    $fdisplay(out_file, "lead %0d", dut.lead);
+    $fdisplay(out_file, "tally %0d", dut.tally);
     $fdisplay(out_file, "force_code %0d", dut.force_code);
     $fdisplay(out_file, "code %0d", dut.code);
     $fdisplay(out_file, "slope %0d", dut.slope);

@@ -1,4 +1,4 @@
-kelvin-crest slope detector error at typical, no mismatch, 100 ms hold
+kelvin-crest slope detector error, isothermal at 27 C, ideal tap source, no mismatch, 100 ms hold
 
 * CORE STAND-IN
 * vref and vref_tap come from one source, the tap 110 ppm lower, each behind 800k.
@@ -70,12 +70,9 @@ xmlp slope vdd_out vdd_log vdd_log sg13_hv_pmos w=1u l=0.45u
 xmln slope vdd_out 0 0 sg13_hv_nmos w=0.5u l=0.45u
 vout slope_n vdd_out 0
 
-* A shunt of 1e16 ohm on every node stops rare time-step failures while the
-* latch resolves a tiny input. It adds 0.12 fA on the hold node, well inside the droop budget.
-.option rshunt=1e16
-
 .control
 * Bisection on the vref step; alter keeps the circuit and its mismatch draw.
+* The maximum step is 100 us for the same reason as in the detector deck.
 save v(slope_n)
 let ideal = vref0_c * ktap_c / (1 - ktap_c)
 let low = ideal - 256e-6
@@ -84,7 +81,7 @@ let step = 0
 while step < 8
   let mid = (low + high) / 2
   alter @vstep[pwl] = [ 0 0 $&tstep1_c 0 $&tstep2_c $&mid ]
-  tran 1m $&tread_c 0 1m
+  tran 100u $&tread_c 0 100u
   let slope = v(slope_n)[length(v(slope_n)) - 1]
   if slope > vdd_c / 2
     let low = mid
