@@ -48,7 +48,7 @@ build/layout/bgr_core.gds: layout/bgr_core.tcl layout/extblock.py
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_bcs ff_wcs
 CROSSING_BENCHES := stability startup psrr idle noise detector_isothermal heater heater_loop mux_loop por_release
 .PHONY: crossings
-crossings: controller
+crossings: controller layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \

@@ -24,8 +24,7 @@ START_BELOW = 3                 # the closed loop starts this many codes below t
 FLIP_RANGE = (2, 29)            # the design keeps the swept flip inside these codes
 MAX_STEPS = 40                  # a search from flip - 3 needs about 10; more means the loop runs away
 SEGMENT_STEP = 0.5              # us, largest time step of a segment
-POWER_UP = (50, 400, 5)         # us, VDD ramp, settling after it (over 20 time constants of the hold node), largest step
-TM_SETTLE = 200                 # us of TRACK with the test mux switched on, before a test step's cool segment
+SETTLED_AFTER = 400             # us of tracking with the pins held, to move a chain to a step's code and temperature
 VREF_LOAD = "20p"
 CARRIED = ("xdut.xdet.xch", "xdut.xdet.xct")   # the hold and tap capacitors, which float through HEAT
 CORE = ("xdut.xcore.", "vref", "xdut.vref_tap", "xdut.ptat", "xdut.gate")   # nodes of the core and its outputs
@@ -59,10 +58,11 @@ def at_temperature(header, temp):
 # BENCH AROUND THE MACRO
 
 def frame(vdd, vddd, tm=0):
-    """Supplies, the macro, its VREF load and the tester's TEST load."""
+    """Supplies, the macro with its supply pin's on-chip decoupling, its VREF load and the tester's TEST load."""
     return f"""
 vsupply vdd_pin 0 {vdd}
 rsupply vdd_pin vdd 0.2
+cdecouple vdd 0 1n
 vdigital vddd 0 {vddd}
 xdut vdd 0 vddd en_pin lad0 lad1 lad2 lad3 lad4 heat_on heat_alive det_en trk_top trk_bot az cmp
 + tm_pin sel_vref sel_hold sel_ptat slope_d por_n_d vref test kelvin_crest
@@ -147,10 +147,16 @@ def pin_levels(bits, high=()):
     return dict(zip(PINS[:5], bits)) | {pin: int(pin in high) for pin in PINS[5:]}
 
 
-def static_pins(levels):
-    """The controller's pins held by DC sources through cell buffers."""
-    return "\n".join(f"vsrc_{pin} src_{pin} 0 {{vddd*{levels[pin]}}}\nxbuf_{pin} {pin} src_{pin} vddd 0 sg13g2_buf_1"
-                     for pin in PINS)
+def static_pins(levels, before=None):
+    """The controller's pins held by DC sources through cell buffers. With before, a pin that differs starts at its
+    earlier level and moves with a 5 ns edge after 10 ns, so that a run from an earlier state starts consistent."""
+    lines = []
+    for pin in PINS:
+        level = f"{{vddd*{levels[pin]}}}"
+        if before is not None and before.get(pin, levels[pin]) != levels[pin]:
+            level = f"pwl 0 {{vddd*{before[pin]}}} 10n {{vddd*{before[pin]}}} 15n {{vddd*{levels[pin]}}}"
+        lines.append(f"vsrc_{pin} src_{pin} 0 {level}\nxbuf_{pin} {pin} src_{pin} vddd 0 sg13g2_buf_1")
+    return "\n".join(lines)
 
 
 def code_bits(code):
@@ -164,10 +170,12 @@ def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options=""):
                       frame(vdd, vddd, tm), body, f".option rshunt=1e15 {options}", ".end", ""])
 
 
-# An operating point of the macro from the kit's defaults failed at one corner or another, depending on small
-# changes to the netlist, rshunt or the gmin stepping, and stopped in an npn13G2 of Q1. Points seeded with a
-# settled state converge, so only the power-up starts from nothing, and gmin steps down by a factor of 2.
+# Operating points of the whole macro failed at one corner or another, from the kit's defaults and even seeded with
+# a settled state one code away, and stopped in an npn13G2 of Q1. A chain therefore starts from the core's own
+# operating point and moves between codes and temperatures by short transients with the pins held. Only the reference sweep solves
+# operating points, each code's from the one before, with gmin stepped down by a factor of 2 rather than 10.
 POINT_OPTIONS = "gminfactor=2"
+CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate": "xdut.gate"}
 
 
 def checked_run(deck_path, folder):
@@ -180,8 +188,8 @@ def checked_run(deck_path, folder):
 
 
 def seeded(nodes, kind):
-    """.nodeset or .ic lines for the given node voltages, leaving out the static pins' sources that only the
-    power-up has."""
+    """.nodeset or .ic lines for the given node voltages, leaving out the sources of the static pins, which the
+    segments with the controller do not have."""
     return "".join(f".{kind} v({node})={volts:.9f}\n" for node, volts in nodes.items() if not node.startswith("src_"))
 
 
@@ -200,44 +208,32 @@ class Bench:
         run.mkdir(exist_ok=True)
         return run
 
-    def power_up(self, name, temp, levels):
-        """Every node voltage after VDD has ramped up from 0 V and the macro has settled with the controller's pins
-        held by DC sources. This is the only state of a search that starts from nothing."""
+    def first_state(self, name, temp, levels):
+        """The state that a chain starts from: the core's own operating point, at the code of levels and with its
+        bias outputs on VDD, then the whole macro settling around it with the pins held. The core alone converges
+        at every corner, and starting with the core biased keeps Q1 and Q2 out of the low-current region where a
+        power-up of the macro stopped on a time step."""
         run = self.folder_for(name)
-        ramp, settle, step = POWER_UP
-        body = "\n".join([static_pins(levels), ".control",
-                          f"tran 0.5u {ramp + settle}u {ramp + settle - 0.02}u {step}u", "set wr_vecnames",
-                          "wrdata point.txt all", ".endc"])
-        text = deck(f"kelvin-crest power-up {name}", self.header, self.cells, self.vdd, self.vddd, temp, body)
-        (run / "point.sp").write_text(text.replace(f"vsupply vdd_pin 0 {self.vdd}\n",
-                                                   f"vsupply vdd_pin 0 pwl 0 0 {ramp}u {self.vdd}\n", 1))
-        checked_run(run / "point.sp", run)
-        nodes, _ = st.last_row(run / "point.txt")
-        if "vref" not in nodes:
-            raise st.SimulationError(f"{run}: the power-up has no vref")
-        return nodes
+        bits = " ".join("vdd" if levels[pin] else "0" for pin in PINS[:5])
+        body = "\n".join([f"vdd vdd 0 {self.vdd}", f"xcore vdd 0 vref tap ptat vdd vdd vdd {bits} gate gate bgr_core",
+                          f"cload vref 0 {VREF_LOAD}", ".control", "op", "set wr_vecnames", "wrdata core.txt all",
+                          ".endc", ".option rshunt=1e15", ".end", ""])
+        (run / "core.sp").write_text("\n".join([f"kelvin-crest core alone {name}", at_temperature(self.header, temp),
+                                                self.cells, body]))
+        checked_run(run / "core.sp", run)
+        core, _ = st.last_row(run / "core.txt")
+        ics = {f"xdut.{node}" if node.startswith("xcore.") else CORE_PORTS[node]: volts
+               for node, volts in core.items() if node.startswith("xcore.") or node in CORE_PORTS}
+        if "vref" not in ics:
+            raise st.SimulationError(f"{run}: the core's operating point has no vref")
+        return self.settled(name, temp, levels, ics | {"vdd": self.vdd, "vdd_pin": self.vdd})
 
-    def operating_point(self, name, temp, levels, seed, tm=0):
-        """Every node voltage in an operating point with the controller's pins held by DC sources, seeded with the
-        node voltages of a settled state so that every latch stays where it was, or for the first point of a chain
-        with the detector's latch as after power-up. The controller in d_cosim has no usable operating point of its
-        own, so each segment starts from one of these."""
+    def settled(self, name, temp, levels, ics, tm=0, stop_us=SETTLED_AFTER, before=None):
+        """Every node voltage after stop_us of tracking with the controller's pins held by DC sources, from the node
+        voltages ics of an earlier state. This keeps every latch where it was, and it moves the chain to a new code
+        and temperature where an operating point of the whole macro would not converge."""
         run = self.folder_for(name)
-        body = "\n".join([static_pins(levels), seeded(seed, "nodeset"), ".control", "op", "set wr_vecnames",
-                          "wrdata point.txt all", ".endc"])
-        (run / "point.sp").write_text(deck(f"kelvin-crest operating point {name}", self.header, self.cells, self.vdd,
-                                           self.vddd, temp, body, tm=tm, options=POINT_OPTIONS))
-        checked_run(run / "point.sp", run)
-        nodes, _ = st.last_row(run / "point.txt")
-        if "vref" not in nodes:
-            raise st.SimulationError(f"{run}: the operating point has no vref")
-        return nodes
-
-    def settled(self, name, temp, levels, ics, tm, stop_us):
-        """Every node voltage after stop_us with the controller's pins held by DC sources, from the node voltages
-        ics."""
-        run = self.folder_for(name)
-        body = "\n".join([static_pins(levels), seeded(ics, "ic"), ".control",
+        body = "\n".join([static_pins(levels, before), seeded(ics, "ic"), ".control",
                           f"tran 0.5u {stop_us}u {stop_us - 0.02}u {SEGMENT_STEP}u", "set wr_vecnames",
                           "wrdata end.txt all", ".endc"])
         (run / "settle.sp").write_text(deck(f"kelvin-crest settling {name}", self.header, self.cells, self.vdd,
@@ -384,7 +380,7 @@ class Chain:
 
     def __init__(self, bench, tag, ambient, deltas, log, tm=0):
         self.bench, self.tag, self.ambient, self.deltas, self.log, self.tm = bench, tag, ambient, deltas, log, tm
-        self.rise, self.nodes, self.index = 0.0, None, 0
+        self.rise, self.nodes, self.pins, self.index = 0.0, None, None, 0
         self.powers, self.errors = [], []
 
     def step(self, state):
@@ -395,23 +391,20 @@ class Chain:
         cold = self.ambient + self.rise
         state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
         levels = pin_levels(code_bits(code), TRACKING + (("sel_hold",) if self.tm else ()))
-        # With TM high the macro's operating point does not converge, so a test step's point is taken with TM low
-        # and the test mux is then switched on for TM_SETTLE in a transient of the tracking state.
-        point = self.bench.operating_point(f"{name}_point", cold, levels, self.nodes)
-        start = self.bench.settled(f"{name}_mux_on", cold, levels, point, self.tm, TM_SETTLE) if self.tm else point
+        start = self.bench.settled(f"{name}_point", cold, levels, self.nodes, self.tm, before=self.pins)
         nodes, power, after, _ = self.bench.segment(f"{name}_cool", cold, state, levels,
                                                     TRACK_TAIL + HOLD + HEAT_START, start, tm=self.tm)
         if after["phase"] != PHASE["heat"]:
             raise st.SimulationError(f"{name}: the cool segment ended in phase {after['phase']}, not HEAT")
         rise = st.heat(self.rise, power, T_WAIT)
         hot = self.ambient + rise
-        point = self.bench.operating_point(f"{name}_hot_point", hot, levels, point)
-        if self.tm:
-            point = self.bench.settled(f"{name}_hot_mux_on", hot, levels, point, self.tm, TM_SETTLE)
+        point = self.bench.settled(f"{name}_hot_point", hot, levels, start, self.tm)
         levels = pin_levels(code_bits(code), HEATING + (("sel_hold",) if self.tm else ()))
         levels["heat_alive"] = after.get("heat_alive", 0)
         # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
         # and before the track switches move, since the next step starts from an operating point in any case.
+        # DECIDE's pins, which the next step's settling starts from
+        self.pins = pin_levels(code_bits(code), ("sel_hold",) if self.tm else ())
         self.nodes, _, final, found = self.bench.segment(
             f"{name}_hot", hot, after | {"count": HEAT_END - 1}, levels,
             HEAT_END + SETTLE + AZ + COMPARE + DECIDE - 0.497, self.bench.carried(nodes, point, cold, hot),
@@ -430,7 +423,7 @@ class Chain:
 def closed_loop(bench, ambient, deltas, start_code, seed, log):
     """The search from start_code to DONE. Returns the final state, the number of steps and the chain."""
     chain = Chain(bench, "step", ambient, deltas, log)
-    chain.nodes = seed
+    chain.nodes, chain.pins = seed, pin_levels(code_bits(16), TRACKING)
     state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": 0, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 1, "force_code": 0, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_sync": 0}
@@ -450,12 +443,12 @@ def test_mode(bench, ambient, deltas, codes, seed, log):
     chain = Chain(bench, "test", ambient, deltas, log, tm=1)
     first = codes[0]
     idle = pin_levels(code_bits(first), ("sel_vref",))
-    # The detector floats most of its nodes in IDLE, which leaves no operating point there, and the core's point
-    # with the test mux on does not converge from the kit's defaults. The step from IDLE therefore starts from the
-    # tracking point in normal mode, and TM and the controller's IDLE pins take over at once.
-    tracking = pin_levels(code_bits(first), TRACKING)
-    tracked = bench.operating_point("test_track", ambient, tracking, seed)
-    chain.nodes = bench.discharged(tracked)
+    # The chain tracks in test mode first, then rests in IDLE, where the hold and tap capacitors are emptied as
+    # after power-up.
+    tracking = pin_levels(code_bits(first), TRACKING + ("sel_hold",))
+    tracked = bench.settled("test_track", ambient, tracking, seed, tm=1, before=pin_levels(code_bits(16), TRACKING))
+    resting = bench.settled("test_idle", ambient, idle, tracked, tm=1, stop_us=20, before=tracking)
+    chain.nodes = bench.discharged(resting)
     held = chain.nodes[HOLD_NODE]
     state = {"phase": PHASE["idle"], "count": 0, "search_code": 0, "vote": 0, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 0, "force_code": first, "wait_latched": 0,
@@ -466,9 +459,9 @@ def test_mode(bench, ambient, deltas, codes, seed, log):
         raise st.SimulationError(f"a STEP edge in IDLE led to phase {state['phase']}, not a COOL test step")
     log(f"test mode: hold node at {held:.3f} V in IDLE, {edge[HOLD_NODE]:.3f} V {STEP_EDGE} us after the STEP "
         f"edge, VREF {edge['vref']:.3f} V")
-    # COOL lasts 80 ms, so the first step's point is seeded with the settled tracking point rather than with the
-    # node voltages a few microseconds into COOL.
-    chain.nodes = tracked
+    # COOL lasts 80 ms, so the first step continues from the settled tracking state rather than from the node
+    # voltages a few microseconds into COOL.
+    chain.nodes, chain.pins = tracked, tracking
     slopes = []
     for code in codes:
         state = chain.step(state | {"force_code": code, "test_step": 1, "step_sync": 1, "step_last": 1})
@@ -496,7 +489,7 @@ def main():
     def log(line):
         print(f"{time.time() - started:6.0f} s  {line}", file=sys.stderr, flush=True)
 
-    # The one power-up, at the middle code, seeds the sweep and both chains, whose first points move it to their
+    # The first state, at the middle code, seeds the sweep and both chains, whose first steps move it to their
     # codes. A failure anywhere ends every other run at once.
     with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
         def failed(done):
@@ -510,7 +503,7 @@ def main():
             return future
 
         try:
-            first = bench.power_up("power_up", ambient, pin_levels(code_bits(16), TRACKING))
+            first = bench.first_state("first_state", ambient, pin_levels(code_bits(16), TRACKING))
             deltas, levels = reference(bench, ambient, submit, first)
             for code in range(32):
                 log(f"code {code:2d}: VREF {levels[code]:.6f} V, change over the heat step "

@@ -165,8 +165,10 @@ Review of the first landing
    * - R2
      - The search powered the macro up at every step and could not finish in CI.
      - serious
-     - One operating point a chain; each step starts from an operating point seeded with the last segment's end;
-       the reference sweep is a DC sweep; the loop starts three codes below the swept flip.
+     - A chain starts from the core's own operating point with the macro settled around it, and each step moves
+       to its code and temperature by 400 us of tracking from the last segment's end, since the whole macro's
+       operating point does not converge reliably; the reference sweep is a DC sweep; the loop starts three codes
+       below the swept flip.
      - ``search`` at every corner, with its time in the README.
    * - R3
      - A search that ends at a range end passes ``search_lands``.

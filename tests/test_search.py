@@ -147,3 +147,13 @@ def test_carried_scales_the_hold_charge_and_takes_the_core_hot():
 def test_discharged_empties_the_capacitors():
     start = search.Bench.discharged(Stand(), {"xdut.hold": 1.2, "vref": 1.2})
     assert start == {"xdut.hold": 0.0, "xdut.xdet.xch.1": 0.0, "vref": 1.2}
+
+
+def test_static_pins_ramp_only_the_pins_that_change():
+    before = search.pin_levels(search.code_bits(16), search.TRACKING)
+    after = search.pin_levels(search.code_bits(13), search.TRACKING)
+    text = search.static_pins(after, before)
+    assert "vsrc_lad0 src_lad0 0 pwl 0 {vddd*0} 10n {vddd*0} 15n {vddd*1}" in text
+    assert "vsrc_lad4 src_lad4 0 pwl 0 {vddd*1} 10n {vddd*1} 15n {vddd*0}" in text
+    assert "vsrc_det_en src_det_en 0 {vddd*1}" in text
+    assert search.static_pins(after) == search.static_pins(after, after)
