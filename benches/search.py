@@ -172,8 +172,9 @@ def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options=""):
 
 # Operating points of the whole macro failed at one corner or another, from the kit's defaults and even seeded with
 # a settled state one code away, and stopped in an npn13G2 of Q1. A chain therefore starts from the core's own
-# operating point and moves between codes and temperatures by short transients with the pins held. Only the reference sweep solves
-# operating points, each code's from the one before, with gmin stepped down by a factor of 2 rather than 10.
+# operating point and moves between codes and temperatures by short transients with the pins held. Only the
+# reference sweep solves operating points, each code's from the one before, with gmin stepped down by a factor of 2
+# rather than 10.
 POINT_OPTIONS = "gminfactor=2"
 CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate": "xdut.gate"}
 
@@ -243,8 +244,9 @@ class Bench:
         return nodes
 
     def segment(self, name, temp, state, levels, stop_us, ics, tm=0, step_at=None, compare=False):
-        """One segment of a step, the controller loaded with state, starting from the node voltages ics. Returns every node voltage at its end, the supply power there, the
-        controller's state, and with compare the held and live detector inputs as the comparator fires."""
+        """One segment of a step, the controller loaded with state, starting from the node voltages ics. Returns every
+        node voltage at its end, the supply power there, the controller's state, and with compare the held sample and
+        live minus held as the comparator fires."""
         run = self.folder_for(name)
         link = run / "ctrl.vvp"
         link.unlink(missing_ok=True)
@@ -252,7 +254,8 @@ class Bench:
         write_state(run / "ctrl_state.in", state)
         for old in ("ctrl_state.out", "end.txt"):
             (run / old).unlink(missing_ok=True)
-        # Only the last 20 ns are kept, so that every node can be written at the end.
+        # Only the last 20 ns are kept, or the last microseconds before the compare, so that every node can be
+        # written at the end.
         body = "\n".join([controller("./ctrl.vvp", levels, tm, state.get("force_code", 0), step_at),
                           seeded(ics, "ic"), ".control",
                           f"tran 0.1u {stop_us}u {(HEAT_END + SETTLE + AZ - 2) if compare else stop_us - 0.02}u "
@@ -275,9 +278,10 @@ class Bench:
 
     def carried(self, nodes, point, cold, hot):
         """Node voltages for the start of a hot segment. The die warms for 80 ms, so the core and VREF start from
-        an operating point at the hot temperature. The hold and tap capacitors float through HEAT and keep the charge
-        that they had at the end of the cool segment, so the voltage across each is scaled by C(cold)/C(hot). Every
-        other node, the heater and the latches among them, continues from the cool segment's end."""
+        point, a state settled at the hot temperature. The hold and tap capacitors float through HEAT and keep the
+        charge that they had at the end of the cool segment, so the voltage across each is scaled by
+        C(cold)/C(hot). Every other node, the heater and the latches among them, continues from the cool segment's
+        end."""
         start = dict(nodes)
         start.update({node: volts for node, volts in point.items() if node.startswith(CORE)})
         ratio = st.cmim_ratio(cold, hot, self.tc)

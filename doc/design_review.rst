@@ -33,7 +33,8 @@ First review
      - serious
      - Hold-node junctions biased by at most the VREF change (switch wells on the tap filter); 0.008 fA at 70 C
        from an operating point.
-     - Own row ``detector_long`` (not built yet, pending).
+     - The detector deck takes the hold time as a parameter, but its 640 ms runs at 71 C did not finish, so the
+       own row ``detector_long`` is kept out of CI and listed in ``signoff/pending``.
    * - S4
      - The test mux leaks from and loads the hold node and R1's top.
      - serious
@@ -70,7 +71,7 @@ First review
      - EN low cleared the trim.
      - moderate
      - CODE and DONE clear only on por_n; reset code mid-scale.
-     - Smoke test (EN low mid-HEAT keeps code and done); controller bench pending.
+     - Smoke test (EN low in IDLE keeps CODE and DONE, EN low in a search keeps CODE); controller bench pending.
    * - M2
      - A landing at code 0 with SLOPE 0 looks like a good trim.
      - moderate
@@ -126,13 +127,13 @@ Second review
      - The core's resistors alone exceed the 300 nV/rtHz VREF noise budget, so about 1 % of trims stop two codes
        early.
      - serious
-     - Not fixed yet.
-     - Own ``noise`` row and the decision-noise estimate (pending).
+     - The low-noise core and the controller's vote of R1.
+     - Own rows ``decision_noise`` and ``decision_noise_stretch`` (an estimate from .noise).
    * - C4
      - The first test-mode step after power-on samples VREF before C_H has charged.
      - moderate
      - The track switches are closed through COOL as well as TRACK.
-     - Test-mode case with C_H starting at 0 V (pending, with the controller bench).
+     - Own row ``search_testmode``: the search bench's first test-mode step starts from IDLE with C_H at 0 V.
    * - C5
      - TEST connects the 800 kohm VREF node to the tester directly.
      - moderate
@@ -169,7 +170,8 @@ Review of the first landing
        to its code and temperature by 400 us of tracking from the last segment's end, since the whole macro's
        operating point does not converge reliably; the reference sweep is a DC sweep; the loop starts three codes
        below the swept flip.
-     - ``search`` at every corner, with its time in the README.
+     - ``search`` at every corner: in make test on a clean clone it landed on the swept flip at tt, ss_cold and
+       ff_hot, 37 minutes a corner (the time is listed in ``signoff/pending``).
    * - R3
      - A search that ends at a range end passes ``search_lands``.
      - serious

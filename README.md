@@ -45,32 +45,33 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 
 The core and its two ladders are drawn, DRC clean and extracted, and their own configuration judges the extracted
 core's loop. The macro's benches still simulate the schematic, with the extracted net capacitances of the core as
-lumped wire loads, because the extracted core slows them ten times or more (listed in signoff/pending). Each figure
-comes from `signoff sim signoff/kelvin_crest.toml BENCH --corner C` on the committed netlists, one bench at a time,
-in the session of 2026-12-23, as the Run column says. The drawn core's own checks come from `signoff run
-signoff/bgr_core.toml`.
+lumped wire loads, because the extracted core slows them ten times or more (listed in signoff/pending). The figures
+below come from `make test` on a clean clone on 2026-12-23 (42 minutes on 8 cores, 229 core-minutes of CPU), whose
+`signoff run` ended SIGNOFF OPEN for bgr_core and, before por_release_margin was listed, SIGNOFF FAIL for
+kelvin_crest on that one row. The one-compare noise figures come from `signoff sim signoff/kelvin_crest.toml noise`
+at each corner in the same session.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| search lands on the swept flip, typical | 0 codes | see the CI run's spec/table.md | tt (27 C ambient) | `search --corner tt` |
-| search lands within one code, every corner | -1 to 1 codes | see the CI run's spec/table.md | ss_cold (20 C), ff_hot (35 C) | `search` |
-| test-mode steps at the codes next to the flip | 0 wrong | see the CI run's spec/table.md | every corner | `search` |
-| decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 51.5 uV at tt | schematic core | `noise --corner tt` |
+| search lands on the swept flip, typical | 0 codes | 0 (code 16 on code 16, 9 steps) | tt (27 C ambient) | make test |
+| search lands within one code, every corner | -1 to 1 codes | 0 at ss_cold (code 19) and ff_hot (code 14) | ss_cold (20 C), ff_hot (35 C) | make test |
+| test-mode steps at the codes next to the flip | 0 wrong | 0 at every corner | every corner | make test |
+| decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 60.9 uV worst (ff_hot), 43.6 to 60.9 | schematic | make test |
 | one compare's sigma, before the vote (estimate from .noise) | | 131.6 (tt), 108.5 (ss_cold), 158.7 (ff_hot) uV | schematic core | `noise` at each corner |
-| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 10 of 90 runs stop on a time step; worst finished 38 (tt), 54 (ss_cold), 58 (ff_hot) uV | schematic | `detector --samples 30`, see signoff/pending |
-| detector error, isothermal at 27 C | at most 60 uV | 7 uV | schematic | `detector_isothermal --corner tt` |
-| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.2 uA | schematic | `idle --corner tt` |
-| DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.4 dB (tt) | schematic | `psrr --corner tt` |
-| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.55 % worst (ss_cold, 10 us) | schematic core | `startup`, three corners |
-| core loop phase margin, 20 pF | at least 60 deg | 82.6 (tt), 81.7 (ss_cold), 84.1 (ff_hot) deg | extracted core | `signoff run signoff/bgr_core.toml` |
-| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 84.4 deg worst (ss_cold) | schematic core | `stability`, three corners |
-| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.182 to 1.210 V | schematic core | `core_op --samples 30 --corner tt` |
-| heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop`, three corners |
-| test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop`, three corners |
-| heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | `heater`, three corners |
-| por_n release on a 1 ms ramp | at most 2.9 V | 2.38 (tt), 2.86 (ss_cold), 1.80 (ff_hot) V | schematic | `por_release`, three corners |
-| release minus VREF-within-1 % supply | at least 0 V | 0.21 V worst (ff_hot) | schematic | `por_release`, three corners |
-| por_n delay after the later supply | at least 5 us | 15.7 us worst (ff_hot) | schematic | `por`, three corners |
+| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 14 of 90 runs stop on a time step; worst finished 38 (tt), 54 (ss_cold), 58 (ff_hot) uV | schematic | make test; the worst figures from `detector --samples 30`, see signoff/pending |
+| detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | make test |
+| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.23 uA | schematic | make test |
+| DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | schematic | make test |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.54 % worst (ss_cold, 10 us) | schematic | make test |
+| core loop phase margin, 20 pF | at least 60 deg | 82.7 deg worst (ss_cold); extracted core 81.7 deg worst (ss_cold) | schematic, extracted | make test |
+| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 82.0 deg worst (ss_cold) | schematic | make test |
+| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.182 to 1.210 V | schematic | make test |
+| heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | make test |
+| test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | make test |
+| heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | make test |
+| por_n release on a 1 ms ramp | at most 2.9 V | 2.86 V worst (ss_cold), 1.80 V at ff_hot | schematic | make test |
+| release minus VREF-within-1 % supply | at least 0 V | missed: -0.195 V at ff_hot (listed) | schematic | make test |
+| por_n delay after the later supply | at least 5 us | 15.7 us worst (ff_hot) | schematic | make test |
 
 The drawn core is 1245 x 185 um (0.230 mm2), DRC clean in the kit's deck and matched by LVS (349 devices, 15
 ports) once the schematic's wire loads are taken out, with 9.9 pF of extracted wiring. Its layout is in
@@ -84,8 +85,8 @@ ff_hot (+67.8 and -165.9 uV). At the first closed-loop step, three codes below t
 at the compare, against the swept change) was +3.7 uV at tt, -83.3 uV at ss_cold and +87.1 uV at ff_hot. At ff_hot
 most of it is the heat term, since the heater's 363 mW heats the die by 35.6 K rather than the sweep's 30 K. In test
 mode the error was +67 to +111 uV at every corner. The test mux's hold buffer, whose gate sits on C_H, is the likely
-cause, which was not confirmed (listed in signoff/pending). A step takes about 4 minutes with three searches running, so a search takes 35 to 40 minutes
-against the 5 that the architecture set.
+cause, which was not confirmed (listed in signoff/pending). In make test every corner landed on its swept flip after 9 steps (three single compares, three at
+the flip and three at the code below it), and each search took 37 minutes against the 5 that the architecture set.
 
 ## Slope decision
 
@@ -105,7 +106,8 @@ therefore votes at the codes next to the flip:
 benches/vote.py takes the one-compare sigma and the controller's VOTE_MARGIN and VOTE_CAP and prints the sigma that
 would give the vote's error rate at half a code step (105 uV), which is the figure held to 70 uV. A search with no
 noise spends three compares at the flip code and three at the code below it, so it takes five steps more than the
-single-compare search (0.8 s at WAIT = 00).
+single-compare search (0.8 s at WAIT = 00). The cap bounds the worst case: a climb whose every code is voted back
+to positive and a descent from code 31 to code 0 add up to 945 steps, 152 s at WAIT = 00.
 
 ## Running it
 
