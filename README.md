@@ -48,7 +48,8 @@ core's loop. The macro's benches still simulate the schematic, with the extracte
 lumped wire loads, because the extracted core slows them ten times or more (listed in signoff/pending). The figures
 below come from `make test` on a clean clone on 2026-12-23 (42 minutes on 8 cores, 229 core-minutes of CPU), whose
 `signoff run` ended SIGNOFF OPEN for bgr_core and, before por_release_margin was listed, SIGNOFF FAIL for
-kelvin_crest on that one row. The one-compare noise figures come from `signoff sim signoff/kelvin_crest.toml noise`
+kelvin_crest on that one row. A second run with it listed ended SIGNOFF OPEN for both, with the same figures, in 34
+minutes and 192 core-minutes. The one-compare noise figures come from `signoff sim signoff/kelvin_crest.toml noise`
 at each corner in the same session.
 
 | Row | Limit | Figure | Where | Run |
@@ -86,7 +87,7 @@ at the compare, against the swept change) was +3.7 uV at tt, -83.3 uV at ss_cold
 most of it is the heat term, since the heater's 363 mW heats the die by 35.6 K rather than the sweep's 30 K. In test
 mode the error was +67 to +111 uV at every corner. The test mux's hold buffer, whose gate sits on C_H, is the likely
 cause, which was not confirmed (listed in signoff/pending). In make test every corner landed on its swept flip after 9 steps (three single compares, three at
-the flip and three at the code below it), and each search took 37 minutes against the 5 that the architecture set.
+the flip and three at the code below it), and each search took 29.5 to 37 minutes against the 5 that the architecture set.
 
 ## Slope decision
 
