@@ -173,8 +173,8 @@ def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options=""):
 # Operating points of the whole macro failed at one corner or another, from the kit's defaults and even seeded with
 # a settled state one code away, and stopped in an npn13G2 of Q1. A chain therefore starts from the core's own
 # operating point and moves between codes and temperatures by short transients with the pins held. Of the decks
-# of the whole macro, only the reference sweep solves operating points, each code's from the one before, with gmin stepped down by a factor of 2
-# rather than 10.
+# of the whole macro, only the reference sweep solves operating points, each code's from the one before, with
+# gmin stepped down by a factor of 2 rather than 10.
 POINT_OPTIONS = "gminfactor=2"
 CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate": "xdut.gate"}
 
