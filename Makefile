@@ -21,13 +21,18 @@ pytest:
 	python3 -m pytest -q tests
 
 # closed-loop self-trim at the typical corner, prints the landed and reference codes
-search: controller
+search: controller extracted
 	signoff sim $(CONFIG) search --corner tt
 
-# every configuration in signoff/, the drawn core first
-signoff: controller layout
-	status=0; for config in signoff/bgr_core.toml $(CONFIG); do signoff run $$config -j $(JOBS) || status=1; done; \
-	  exit $$status
+# every configuration in signoff/, the drawn core beside the macro on two of the jobs, since the macro's searches
+# set the wall time; the logs are printed one after the other
+CORE_JOBS ?= 2
+signoff: controller layout extracted
+	mkdir -p build
+	signoff run signoff/bgr_core.toml -j $(CORE_JOBS) > build/signoff_bgr_core.log 2>&1 & core=$$!; \
+	  signoff run $(CONFIG) -j $(JOBS) > build/signoff_macro.log 2>&1; macro=$$?; \
+	  wait $$core; core=$$?; cat build/signoff_bgr_core.log build/signoff_macro.log; \
+	  test $$core -eq 0 && test $$macro -eq 0
 
 test: pytest smoke signoff
 
@@ -43,12 +48,21 @@ build/layout/bgr_core.gds: layout/bgr_core.tcl layout/extblock.py
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/bgr_core.tcl < /dev/null > build/layout/magic.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py build/layout/bgr_core.magic.gds $@
 
+# The core's extracted netlist as the configurations simulate it: Magic's extraction with each resistor body
+# folded onto its strip, the npn units' selft as in the schematic and the shorted dummies left out
+.PHONY: extracted
+extracted: build/layout/bgr_core_sim.spice
+
+build/layout/bgr_core_sim.spice: build/layout/bgr_core.gds layout/extracted.py analog/bgr_core.spice analog/trim_ladder.spice
+	signoff extract signoff/bgr_core.toml bgr_core -D core_netlist= --to build/layout/magic --out build/layout/extract
+	python3 layout/extracted.py build/layout/magic/bgr_core.spice analog/bgr_core.spice $@
+
 # Each block's shortest bench at the crossings of the specification's ranges, run once outside CI. A bench that
 # fails there is kept in the summary, which doc/crossings.md quotes.
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_bcs ff_wcs
 CROSSING_BENCHES := stability startup psrr idle noise detector_isothermal heater heater_loop mux_loop por_release
 .PHONY: crossings
-crossings: controller layout
+crossings: controller layout extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo "$$bench $$corner"; done; done | \

@@ -262,11 +262,4 @@ xns1 sr sr VSS VSS sg13_hv_nmos w=2u l=10u
 xns2 y sr VSS VSS sg13_hv_nmos w=2u l=10u
 xsu gate y VSS VSS sg13_hv_nmos w=1u l=2u
 
-* WIRE LOADS
-* The drawn core's extracted net capacitances, lumped to VSS. The macro's benches
-* simulate this schematic, since the extracted core slows them ten times or more.
-xwg gate VSS cparasitic c=231f
-xwa a VSS cparasitic c=413f
-xwb ptat VSS cparasitic c=331f
-xwo vref VSS cparasitic c=62f
 .ends bgr_core

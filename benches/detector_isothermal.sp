@@ -13,9 +13,11 @@ kelvin-crest slope detector error, isothermal at 27 C, ideal tap source, no mism
 .param tcmp = {taz + 64u}
 .param tend = {tcmp + 1u}
 .param tr = 5n
+.param strobe_delay = 1
 .csparam vref0_c = {vref0}
 .csparam ktap_c = {ktap}
 .csparam vdd_c = {vdd}
+.csparam tcmp_c = {tcmp}
 .csparam tend_c = {tend}
 .csparam tread_c = {tend - 20n}
 .csparam tstep1_c = {theat + 10u}
@@ -70,11 +72,25 @@ xmlp slope vdd_out vdd_log vdd_log sg13_hv_pmos w=1u l=0.45u
 xmln slope vdd_out 0 0 sg13_hv_nmos w=0.5u l=0.45u
 vout slope_n vdd_out 0
 
+* STEP GRID
+* Breakpoints 6 ns apart around the strobe hold each step there near 2 ns. They
+* must stay more than 5 ns apart, or ngspice merges them at the 100 us maximum
+* step. The first transient takes vgridw over most of COMPARE and measures the
+* strobe delay, and the others take vgrid from 60 ns before the strobe to 120 ns
+* after it, because the delay does not depend on the input.
+vgridw gridw 0 pulse(0 1 {tcmp + 150n} 6n 6n 0 12n)
+rgridw gridw 0 1meg
+vgrid grid 0 pwl(0n 0 6n 1 12n 0 18n 1 24n 0 30n 1 36n 0 42n 1 48n 0 54n 1 60n 0 66n 1 72n 0 78n 1 84n 0 90n 1 96n 0 102n 1 108n 0 114n 1 120n 0 126n 1 132n 0 138n 1 144n 0 150n 1 156n 0 162n 1 168n 0 174n 1 180n 0) td={tcmp + strobe_delay - 60n}
+rgrid grid 0 1meg
+
 .control
 * Bisection on the vref step; alter keeps the circuit and its mismatch draw.
-* The maximum step is 100 us for the same reason as in the detector deck.
-save v(slope_n)
+* The maximum step is 100 us and the step grid is set up for the same reasons as
+* in the detector deck.
+save v(slope_n) v(xdet.strobe_b)
 let ideal = vref0_c * ktap_c / (1 - ktap_c)
+let half_vdd = vdd_c / 2
+let delay_found = 0
 let low = ideal - 256e-6
 let high = ideal + 256e-6
 let step = 0
@@ -83,6 +99,14 @@ while step < 8
   alter @vstep[pwl] = [ 0 0 $&tstep1_c 0 $&tstep2_c $&mid ]
   tran 100u $&tread_c 0 100u
   let slope = v(slope_n)[length(v(slope_n)) - 1]
+  if delay_found = 0
+    meas tran strobe_time when v(xdet.strobe_b)=$&half_vdd fall=1 from=$&tcmp_c
+    let delay = strobe_time - tcmp_c
+    alterparam strobe_delay = $&delay
+    reset
+    alter @vgridw[pulse] = [ 0 0 1 6e-9 6e-9 0 1.2e-8 ]
+    let delay_found = 1
+  end
   if slope > vdd_c / 2
     let low = mid
   else

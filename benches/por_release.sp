@@ -11,7 +11,9 @@ vsupply vdd 0 pwl 0 0 {tramp} {vdd}
 vdigital vddd 0 {vddd}
 
 .control
-tran 0.5u 1.5m
+* The 1 us maximum step carries the core's HBTs through the trip of the por block at
+* ss_cold, where the step otherwise collapses on a Q1 unit.
+tran 0.5u 1.5m 0 1u
 meas tran vref_final find v(vref) at=1.5m
 meas tran release_v find v(vdd) when v(xdut.por_n)=$&vdd_half rise=1
 let threshold = 0.99 * vref_final

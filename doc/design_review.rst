@@ -33,8 +33,8 @@ First review
      - serious
      - Hold-node junctions biased by at most the VREF change (switch wells on the tap filter); 0.008 fA at 70 C
        from an operating point.
-     - The detector deck takes the hold time as a parameter, but its 640 ms runs at 71 C did not finish, so the
-       own row ``detector_long`` is kept out of CI and listed in ``signoff/pending``.
+     - Own row ``detector_long`` (benches/detector_long.sp, 640 ms at 71 C, at most 200 uV), 98 uV worst at
+       ss_cold, and 254 uV at ff_hot with the hold switch's well moved to VDD by hand.
    * - S4
      - The test mux leaks from and loads the hold node and R1's top.
      - serious
@@ -44,7 +44,8 @@ First review
      - VDD up with VDDD absent leaves every level shifter random, so the heater can run and the ladder sits off code.
      - serious
      - ``por`` holds every level shifter in its safe state (ladder at mid-scale, heater and detector off).
-     - Own rows ``por_release`` and ``por_delay``; the start-up row with VDDD 1 ms late is pending.
+     - Own rows ``por_release``, ``por_delay`` and ``startup_vddd_late`` (VREF before and after a VDDD that
+       arrives 1 ms late, with por_n low before it).
    * - S6
      - A clock that stops in HEAT leaves the heater on, and EN cannot act without the clock.
      - serious
@@ -120,9 +121,9 @@ Second review
      - An op-amp offset can hold the core at a low-current state while a start-up released by VREF's level has let
        go, and the start-up row has no mismatch samples.
      - serious
-     - Not fixed yet. The start-up bench compares VREF with its own end value and with 1.1 to 1.3 V, so a stuck
-       nominal core fails, but the release still follows the mirror current.
-     - Start-up with offset samples of both signs (pending).
+     - Not fixed yet. The start-up release still follows the mirror current, and with +2 mV on the pair (about ten
+       sigma) the core stays at 0.33 V at ss_cold. Both signs start at tt and ff_hot.
+     - Own row ``startup_offset`` (missed at ss_cold, listed in ``signoff/pending``).
    * - C3
      - The core's resistors alone exceed the 300 nV/rtHz VREF noise budget, so about 1 % of trims stop two codes
        early.
@@ -137,8 +138,9 @@ Second review
    * - C5
      - TEST connects the 800 kohm VREF node to the tester directly.
      - moderate
-     - VREF has its own TM-enabled buffer in the test mux. The buffers still read 7 to 16 mV low into 10 Mohm.
-     - Test-mode step with a tester load on TEST (pending).
+     - VREF has its own TM-enabled buffer in the test mux. The buffers still read up to 14.5 mV low into 10 Mohm,
+       and a higher-gain follower that was tried had a larger random offset.
+     - ``benches/testmode_load.sp``, outside CI because it stops on a time step with the extracted core (listed).
 
 Review of the first landing
 ---------------------------
@@ -171,7 +173,7 @@ Review of the first landing
        operating point does not converge reliably; the reference sweep is a DC sweep; the loop starts three codes
        below the swept flip.
      - ``search`` at every corner: in make test on a clean clone it landed on the swept flip at tt, ss_cold and
-       ff_hot, 37 minutes a corner (the time is listed in ``signoff/pending``).
+       ff_hot, 37 minutes a corner on the schematic core (the time is listed in ``signoff/pending``).
    * - R3
      - A search that ends at a range end passes ``search_lands``.
      - serious
@@ -187,7 +189,8 @@ Review of the first landing
      - ``por_early`` cannot fail.
      - moderate
      - Replaced by rows on the VDD at which por_n releases on a 1 ms ramp (at most 2.9 V), its margin over the VDD
-       at which VREF is within 1 %, and the release delay (at least 5 us).
+       at which VREF is within 1 %, and the release delay (at least 5 us). The VDD detector is a Brokaw cell, so
+       the release lies at 2.55 to 2.58 V at every corner with 0.47 V of margin or more.
      - Own rows ``por_release``, ``por_release_margin`` and ``por_delay``, each seen to fail with its circuit
        broken by hand.
    * - R6
@@ -202,11 +205,13 @@ Review of the first landing
      - The VDDD detector's 16 um pull-downs are two 8 um devices in series. The start-up pull-up keeps its
        100 um devices: a stack of forty 10 um devices reached a release ratio of 3.24 at ff, -40 C and 3.6 V but
        stopped the 1 ms start-up at ss_cold on a time step. The ratio at that crossing is now 3.28.
-     - The crossing runs (``make crossings``); the pull-up's range is listed in ``signoff/pending``.
+     - The crossing runs (``make crossings``); the pull-up's range is listed in ``signoff/pending``. The por block's
+       devices are all inside the model range.
    * - R8
      - The core's operating point fails in four of ten mismatch samples.
      - moderate
-     - The core's operating point converges in all 30 mismatch samples at tt. The whole macro's point still fails
+     - The schematic core's operating point converges in all 30 mismatch samples at tt. On the extracted core one
+       sample of 30 fails every homotopy and lands at 1.05 V (listed). The whole macro's point still fails
        from the kit's defaults at one corner or another, so the search bench starts each chain from one power-up
        and seeds every later point with a settled state.
      - Own row ``core_op_mismatch``; the ``search`` bench at every corner.

@@ -168,17 +168,25 @@ set channel_bottom [expr {$channel_top - $channel_pitch * ([llength $channel_net
 # A device of ng fingers is drawn as ng single-finger units side by side, each in its own guard
 # ring, and the extraction merges them again. Each unit takes its drain out to the left and its
 # source to the right on metal2 stubs, its gate through a metal2 stub towards the channel, and its
-# body from the guard ring's near corner.
-proc draw_mos {name model w l ng d g s b x_start toward row_edge} {
-    set finger [expr {$w / $ng}]
+# body from the guard ring's near corner. A unit is its name and its four nets.
+proc mos_units {name ng d g s b} {
+    set units {}
+    for {set k 0} {$k < $ng} {incr k} {
+        lappend units [list [expr {$ng > 1 ? "${name}_$k" : $name}] $d $g $s $b]
+    }
+    return $units
+}
+
+proc draw_mos {units model finger l x_start toward row_edge} {
     set ring_x [expr {($l + 0.38) / 2.0 + 0.51}]
     set ring_y [expr {$finger / 2.0 + 0.59}]
     set cell [magic::gencell_makecell sg13g2::$model w $finger l $l nf 1 guard 1]
     set stub [expr {min(0.3, $finger - 0.06)}]
     set x [expr {$x_start + $ring_x + 1.2}]
-    for {set k 0} {$k < $ng} {incr k} {
+    foreach unit $units {
+        lassign $unit name d g s b
         set y [expr {$row_edge + $toward * (-$ring_y - 1.0)}]
-        place $cell [expr {$ng > 1 ? "${name}_$k" : $name}] $x $y
+        place $cell $name $x $y
 
         set drain_x [expr {$x - $ring_x - 1.0}]
         rect metal2 $drain_x [expr {$y - $stub / 2.0}] [expr {$x - ($l + 0.38) / 2.0}] [expr {$y + $stub / 2.0}]
@@ -412,11 +420,28 @@ proc draw_channel {} {
 # MOS
 set above_x 0.0
 set below_x 0.0
+set pair {xp1 xp2}
 foreach {name side model w l ng d g s b} $mos_table {
+    set units [mos_units $name $ng $d $g $s $b]
+    if {$name eq [lindex $pair 1]} {
+        continue
+    }
+
+    # The op-amp pair is interdigitated in groups of ABBA, so that both halves share one centroid.
+    if {$name eq [lindex $pair 0]} {
+        set row [lsearch -exact $mos_table [lindex $pair 1]]
+        set other [mos_units {*}[lmap k {0 5 6 7 8 9} {lindex $mos_table [expr {$row + $k}]}]]
+        if {[llength $other] != $ng || $ng % 2} {error "the pair needs two devices of an even, equal unit count"}
+        set mixed {}
+        for {set k 0} {$k < $ng} {incr k 2} {
+            lappend mixed [lindex $units $k] [lindex $other $k] [lindex $other [expr {$k + 1}]] [lindex $units [expr {$k + 1}]]
+        }
+        set units $mixed
+    }
     if {$side eq "up"} {
-        set above_x [expr {[draw_mos $name $model $w $l $ng $d $g $s $b $above_x -1 [expr {$channel_top + 1.5}]] + 1.5}]
+        set above_x [expr {[draw_mos $units $model [expr {$w / $ng}] $l $above_x -1 [expr {$channel_top + 1.5}]] + 1.5}]
     } else {
-        set below_x [expr {[draw_mos $name $model $w $l $ng $d $g $s $b $below_x 1 [expr {$channel_bottom - 1.5}]] + 1.5}]
+        set below_x [expr {[draw_mos $units $model [expr {$w / $ng}] $l $below_x 1 [expr {$channel_bottom - 1.5}]] + 1.5}]
     }
 }
 

@@ -43,51 +43,44 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 
 ## Results
 
-The core and its two ladders are drawn, DRC clean and extracted, and their own configuration judges the extracted
-core's loop. The macro's benches still simulate the schematic, with the extracted net capacitances of the core as
-lumped wire loads, because the extracted core slows them ten times or more (listed in signoff/pending). The figures
-below come from `make test` on a clean clone on 2026-12-23 (42 minutes on 8 cores, 229 core-minutes of CPU), whose
-`signoff run` ended SIGNOFF OPEN for bgr_core and, before por_release_margin was listed, SIGNOFF FAIL for
-kelvin_crest on that one row. A second run with it listed ended SIGNOFF OPEN for both, with the same figures, in 34
-minutes and 192 core-minutes. The one-compare noise figures come from `signoff sim signoff/kelvin_crest.toml noise`
-at each corner in the same session.
+The core and its two ladders are drawn, DRC clean and matched by LVS (349 devices, 15 ports). Every bench of the
+macro that holds the core simulates its extracted netlist: Magic's extraction with each resistor body folded onto
+its strip by `layout/extracted.py`, which keeps 9.76 pF of Magic's 9.95 pF of wiring. Rows of blocks without a
+layout are judged on their schematics. The figures below come from `signoff sim` runs of this tree on 2026-12-23,
+each at the three sign-off corners unless the row says otherwise; the clean-clone CI run of the same tree is in
+the last paragraph.
 
 | Row | Limit | Figure | Where | Run |
 |---|---|---|---|---|
-| search lands on the swept flip, typical | 0 codes | 0 (code 16 on code 16, 9 steps) | tt (27 C ambient) | make test |
-| search lands within one code, every corner | -1 to 1 codes | 0 at ss_cold (code 19) and ff_hot (code 14) | ss_cold (20 C), ff_hot (35 C) | make test |
-| test-mode steps at the codes next to the flip | 0 wrong | 0 at every corner | every corner | make test |
-| decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 60.9 uV worst (ff_hot), 43.6 to 60.9 | schematic | make test |
-| one compare's sigma, before the vote (estimate from .noise) | | 131.6 (tt), 108.5 (ss_cold), 158.7 (ff_hot) uV | schematic core | `noise` at each corner |
-| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 14 of 90 runs stop on a time step; worst finished 38 (tt), 54 (ss_cold), 58 (ff_hot) uV | schematic | make test; the worst figures from `detector --samples 30`, see signoff/pending |
-| detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | make test |
-| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.23 uA | schematic | make test |
-| DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | schematic | make test |
-| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.54 % worst (ss_cold, 10 us) | schematic | make test |
-| core loop phase margin, 20 pF | at least 60 deg | 82.7 deg worst (ss_cold); extracted core 81.7 deg worst (ss_cold) | schematic, extracted | make test |
-| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 82.0 deg worst (ss_cold) | schematic | make test |
-| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.182 to 1.210 V | schematic | make test |
-| heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | make test |
-| test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | make test |
-| heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | make test |
-| por_n release on a 1 ms ramp | at most 2.9 V | 2.86 V worst (ss_cold), 1.80 V at ff_hot | schematic | make test |
-| release minus VREF-within-1 % supply | at least 0 V | missed: -0.195 V at ff_hot (listed) | schematic | make test |
-| por_n delay after the later supply | at least 5 us | 15.7 us worst (ff_hot) | schematic | make test |
+| search lands on the swept flip, typical | 0 codes | 0 (code 16 on code 16, 9 steps) | tt (27 C ambient), extracted core | `signoff sim ... search --corner tt` |
+| test-mode steps at the codes next to the flip | 0 wrong | 0 | tt, extracted core | the same run |
+| decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 61.2 uV worst (ff_hot), 43.7 to 61.2 | extracted core | `noise` |
+| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 4 of 90 runs stop on a time step; worst finished 43 (tt), 50 (ss_cold), 106 (ff_hot) uV | schematic | `detector --samples 30` |
+| detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 98 uV worst (ss_cold), 22 to 98 uV | schematic | `detector_long` |
+| detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | `detector_isothermal` |
+| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA at tt, 10.7 to 12.8 uA | extracted core | `idle` |
+| DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.54 % worst (ss_cold, 10 us) | extracted core | `startup` |
+| start-up with 2 mV of op-amp offset, either sign | at most 1 % | missed: 72.1 % at ss_cold (+2 mV, listed); 0.02 % elsewhere | extracted core | `startup_offset` |
+| start-up with VDDD 1 ms late | at most 1 % | 0.01 % | extracted core | `startup_vddd_late` |
+| core loop phase margin, 20 pF | at least 60 deg | 81.9 deg worst (tt) | extracted core | `stability` |
+| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 81.4 deg worst (ff_hot) | extracted core | `stability` |
+| core operating point, 30 mismatch samples | 1.1 to 1.3 V | missed: 1.051 V in one sample (listed), 1.185 to 1.211 V in the others | tt, extracted core | `core_op --samples 30` |
+| heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop` |
+| test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop` |
+| heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | `heater` |
+| por_n release on a 1 ms ramp | at most 2.9 V | 2.58 V worst (ss_cold), 2.55 V at ff_hot | extracted core | `por_release` |
+| release minus VREF-within-1 % supply | at least 0 V | 0.47 V worst (ss_cold) | extracted core | `por_release` |
+| por_n delay after the later supply | at least 5 us | 21.8 us worst (ff_hot) | schematic | `por` |
 
-The drawn core is 1245 x 185 um (0.230 mm2), DRC clean in the kit's deck and matched by LVS (349 devices, 15
-ports) once the schematic's wire loads are taken out, with 9.9 pF of extracted wiring. Its layout is in
-doc/bgr_core_layout.png. The schematic's wire loads were estimates of 60 fF on the mirror gate and 20 to 40 fF on a,
-ptat and VREF, and are now the extracted 231, 413, 331 and 62 fF. With the extracted core in a scratch configuration,
-psrr read 76.4 dB and idle 11.2 uA at tt.
+The drawn core is 1245 x 185 um (0.230 mm2). Its layout is in doc/bgr_core_layout.png. Its own configuration
+judges the loop's phase margin on the folded netlist. The op-amp pair is interdigitated in groups of four.
 
-The reference sweeps of the search bench (schematic, DC sweeps at the trim ambient and 30 K above it) put the flip
-at code 16 at tt (+102.5 uV at code 15, -132.8 uV at code 16), 19 at ss_cold (+147.2 and -89.8 uV) and 14 at
-ff_hot (+67.8 and -165.9 uV). At the first closed-loop step, three codes below the flip, the detector's own error (live minus held
-at the compare, against the swept change) was +3.7 uV at tt, -83.3 uV at ss_cold and +87.1 uV at ff_hot. At ff_hot
-most of it is the heat term, since the heater's 363 mW heats the die by 35.6 K rather than the sweep's 30 K. In test
-mode the error was +67 to +111 uV at every corner. The test mux's hold buffer, whose gate sits on C_H, is the likely
-cause, which was not confirmed (listed in signoff/pending). In make test every corner landed on its swept flip after 9 steps (three single compares, three at
-the flip and three at the code below it), and each search took 29.5 to 37 minutes against the 5 that the architecture set.
+The reference sweep of the search bench at tt put the flip at code 16. The search at tt took 78 minutes on a
+shared machine, against 29.5 to 37 minutes a corner on the schematic core in the last clean-clone run, and 5 in the
+architecture (listed in signoff/pending). The detector's own error (live minus held at the compare, against the swept change) was -5.4 to +9.9 uV in the closed loop and +90.5 and +94.7 uV in the two test-mode steps. The test
+mux's hold buffer, whose input pair moves charge onto C_H as its tail follows the die temperature, is the cause
+(listed).
 
 ## Slope decision
 
@@ -118,6 +111,7 @@ kit is read from `$PDK_ROOT`.
 
 ```
 make layout     # draws bgr_core with Magic into build/layout/bgr_core.gds
+make extracted  # extracts it and folds the resistor bodies into build/layout/bgr_core_sim.spice
 make search     # closed-loop self-trim at the typical corner: landed and reference codes
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 make test       # what CI runs: pytest, the controller smoke test, then signoff run on each configuration
@@ -161,7 +155,7 @@ The design notes in `doc/notes/` record what the bench and the blocks needed.
 | analog/ | one block a file, SPICE |
 | rtl/ | the controller |
 | benches/ | ngspice decks and the search bench with its helpers |
-| layout/ | the Magic script that draws bgr_core, and its GDS post-processing and rendering |
+| layout/ | the Magic script that draws bgr_core, its GDS post-processing, the folding of its extraction and its rendering |
 | tb/ | the controller's smoke test and the d_cosim wrapper |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which is not part of sign-off |

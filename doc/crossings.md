@@ -36,8 +36,10 @@ corners are defined in crossings/kelvin_crest_crossings.toml:
 
 - **por_release_margin at ff_hot_low.** With fast devices at 3.0 V and 100 C, por_n releases at 1.76 V on the 1 ms
   ramp, 0.23 V before VREF comes within 1 % of its final value. A search started at that moment would sample an
-  unsettled reference. At ff_hot (3.6 V) the margin is 0.21 V. The cause was not studied, and the case is listed
-  in signoff/pending.
+  unsettled reference. At ff_hot (3.6 V) the margin is 0.21 V. The cause was the VDD detector's trip on MOS
+  thresholds. The detector is now a Brokaw cell (see the note on the por threshold spread), and `signoff sim` of
+  `por_release` with the schematic core read a release at 2.52 V and a margin of 0.53 V at ff_hot_low. The table
+  above still holds the figures of the earlier por, since `make crossings` has not been run again.
 - **detector_isothermal at ss_cold_high.** 63 uV against 60 uV with slow devices at -40 C and 3.6 V. The row is
   held at tt only, where it reads 7 uV. The cause was not studied, and the case is listed in signoff/pending.
 - **detector_isothermal at ff_cold_high** stopped on a time step at 100.28 ms, as the latch fired, which is the
