@@ -182,7 +182,7 @@ CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate
 def checked_run(deck_path, folder):
     """st.run, and a failed operating point is an error too: ngspice would go on from a transient one, which leaves
     the latches undecided."""
-    text = st.run(deck_path, folder)
+    text = st.run(deck_path, folder, minutes=60)
     if "Transient op started" in text:
         raise st.SimulationError(f"{deck_path}: the operating point failed and fell back to a transient one")
     return text

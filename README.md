@@ -76,6 +76,8 @@ the last paragraph.
 The drawn core is 1245 x 185 um (0.230 mm2). Its layout is in doc/bgr_core_layout.png. Its own configuration
 judges the loop's phase margin on the folded netlist. The op-amp pair is interdigitated in groups of four.
 
+The last clean-clone run of make test (90.6 minutes, 396 core-minutes, on a shared machine) ended SIGNOFF PASS for bgr_core and SIGNOFF FAIL for kelvin_crest: the searches ran out of their time on the extracted core, and the planted Miller fault still patched only the schematic. Both are now listed or changed, and not yet rerun.
+
 The reference sweep of the search bench at tt put the flip at code 16. The search at tt took 78 minutes on a
 shared machine, against 29.5 to 37 minutes a corner on the schematic core in the last clean-clone run, and 5 in the
 architecture (listed in signoff/pending). The detector's own error (live minus held at the compare, against the swept change) was -5.4 to +9.9 uV in the closed loop and +90.5 and +94.7 uV in the two test-mode steps. The test
