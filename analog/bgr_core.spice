@@ -251,7 +251,10 @@ xrz cz amp_out VSS rppd w=1u l=4000u
 * START-UP
 * The weak PMOS stack (about 75 nA) pulls y up and turns xsu on while no mirror
 * current flows. The replica leg (0.34 uA) pulls y down once the core runs, 3.3 times
-* the stack's current at ff, -40 C and 3.6 V.
+* the stack's current at ff, -40 C and 3.6 V. The replica's pull-down passes through
+* xsv, whose gate is VREF: with a few mV of op-amp offset the loop has a second point
+* where the mirror runs but VREF sits near 0.33 V, and there xsv stays off, so the
+* start-up keeps pulling the gate down until VREF is well above the HV threshold.
 xpw0 w1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u
 xpw1 w2 VSS w1 VDD sg13_hv_pmos w=0.3u l=100u
 xpw2 w3 VSS w2 VDD sg13_hv_pmos w=0.3u l=100u
@@ -259,7 +262,8 @@ xpw3 y VSS w3 VDD sg13_hv_pmos w=0.3u l=100u
 xrm_r VDD s_r VSS rppd w=0.5u l=1600u
 xpr sr gate s_r VDD sg13_hv_pmos w=0.5u l=10u
 xns1 sr sr VSS VSS sg13_hv_nmos w=2u l=10u
-xns2 y sr VSS VSS sg13_hv_nmos w=2u l=10u
+xns2 y sr ys VSS sg13_hv_nmos w=2u l=10u
+xsv ys vref VSS VSS sg13_hv_nmos w=2u l=10u    ; 0.33 V is far below its threshold, 1.2 V well above
 xsu gate y VSS VSS sg13_hv_nmos w=1u l=2u
 
 .ends bgr_core

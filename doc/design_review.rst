@@ -121,9 +121,11 @@ Second review
      - An op-amp offset can hold the core at a low-current state while a start-up released by VREF's level has let
        go, and the start-up row has no mismatch samples.
      - serious
-     - Not fixed yet. The start-up release still follows the mirror current, and with +2 mV on the pair (about ten
-       sigma) the core stays at 0.33 V at ss_cold. Both signs start at tt and ff_hot.
-     - Own row ``startup_offset`` (missed at ss_cold, listed in ``signoff/pending``).
+     - Fixed in the core. The replica's pull-down passes through a device whose gate is VREF, so the start-up
+       holds on until VREF is well above an HV threshold. Before the fix, +2 mV on the pair (about ten sigma) held
+       the core at 0.33 V at ss_cold (72.1 %); after it, both signs start there within 0.021 % on the extracted
+       core (``signoff sim``, 2026-12-23).
+     - Own row ``startup_offset`` at every corner in make test.
    * - C3
      - The core's resistors alone exceed the 300 nV/rtHz VREF noise budget, so about 1 % of trims stop two codes
        early.
@@ -211,7 +213,8 @@ Review of the first landing
      - The core's operating point fails in four of ten mismatch samples.
      - moderate
      - The schematic core's operating point converges in all 30 mismatch samples at tt. On the extracted core one
-       sample of 30 fails every homotopy and lands at 1.05 V (listed). The whole macro's point still fails
+       sample of 30 failed every homotopy with the Sparse solver and its transient op stopped at 1.05 V; with KLU
+       all 30 converge, 1.185 to 1.211 V (``signoff sim``, 2026-12-23). The whole macro's point still fails
        from the kit's defaults at one corner or another, so the search bench starts each chain from one power-up
        and seeds every later point with a settled state.
      - Own row ``core_op_mismatch``; the ``search`` bench at every corner.

@@ -36,7 +36,8 @@ set mos_table {
     xn4       down  sg13_hv_nmos  40   10    4   o1      d2    s4     VSS
     xn5       down  sg13_hv_nmos  20   10    2   amp_out o1    s5     VSS
     xns1      down  sg13_hv_nmos  2    10    1   sr      sr    VSS    VSS
-    xns2      down  sg13_hv_nmos  2    10    1   y       sr    VSS    VSS
+    xns2      down  sg13_hv_nmos  2    10    1   y       sr    ys     VSS
+    xsv       down  sg13_hv_nmos  2    10    1   ys      vref  VSS    VSS
     xsu       down  sg13_hv_nmos  1    2     1   gate    y     VSS    VSS
     xsw4a     down  sg13_hv_nmos  2.5  0.45  1   s4a     c4    s3a    VSS
     xsw4b     down  sg13_hv_nmos  2.5  0.45  1   s4b     c4    s3b    VSS

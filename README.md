@@ -61,11 +61,11 @@ the last paragraph.
 | VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA at tt, 10.7 to 12.8 uA | extracted core | `idle` |
 | DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |
 | VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.54 % worst (ss_cold, 10 us) | extracted core | `startup` |
-| start-up with 2 mV of op-amp offset, either sign | at most 1 % | missed: 72.1 % at ss_cold (+2 mV, listed); 0.02 % elsewhere | extracted core | `startup_offset` |
+| start-up with 2 mV of op-amp offset, either sign | at most 1 % | met at ss_cold: 0.021 % (`signoff sim`, 2026-12-23, after the start-up's VREF sense; 72.1 % before it) | extracted core | `startup_offset` |
 | start-up with VDDD 1 ms late | at most 1 % | 0.01 % | extracted core | `startup_vddd_late` |
 | core loop phase margin, 20 pF | at least 60 deg | 81.9 deg worst (tt) | extracted core | `stability` |
 | core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 81.4 deg worst (ff_hot) | extracted core | `stability` |
-| core operating point, 30 mismatch samples | 1.1 to 1.3 V | missed: 1.051 V in one sample (listed), 1.185 to 1.211 V in the others | tt, extracted core | `core_op --samples 30` |
+| core operating point, 30 mismatch samples | 1.1 to 1.3 V | met: 1.185 to 1.211 V in all 30 (`signoff sim`, 2026-12-23, KLU solver) | tt, extracted core | `core_op --samples 30` |
 | heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop` |
 | test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop` |
 | heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | `heater` |

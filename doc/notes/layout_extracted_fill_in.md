@@ -53,4 +53,6 @@ A snake rppd from Magic's generator (16 fingers of 100 um) would have given one 
 
 ## Operating point under mismatch
 
-With the folded netlist in the models configuration, `core_op` over 30 mismatch samples at tt read 1.185 to 1.211 V in 29 samples and 1.051 V in sample 28. In that sample, gmin stepping and source stepping both failed and the transient op ended at 1.051 V. Every sample printed singular-matrix warnings on the heads of the long resistor chains in its first iterations. On the schematic, all 30 samples converged (1.182 to 1.210 V). The cause is not found yet, and the row stands missed in signoff/pending.
+With the folded netlist in the models configuration, `core_op` over 30 mismatch samples at tt read 1.185 to 1.211 V in 29 samples and 1.051 V in sample 28. In that sample, gmin stepping and source stepping both failed and the transient op ended at 1.051 V. Every sample printed singular-matrix warnings on the heads of the long resistor chains in its first iterations. On the schematic, all 30 samples converged (1.182 to 1.210 V). Rerun alone, sample 28 reached 1.2059 V with a nodeset on VREF and in a 1 ms power-up transient, so the circuit has its working point there; and with `gminfactor=2`, `srcsteps=100`, `gminsteps=100` or `itl1=500` the operating point still failed and the transient op stopped at 1.05 to 1.06 V, a different value each time, so that point is where the transient op ends, not a state of the circuit. With `pivrel=1e-2` or with the KLU solver, the operating point converged at once to 1.2059 V. The failure is Sparse 1.3's choice of pivots on the long rppd chains of the extracted netlist.
+
+The `core_op` deck now selects KLU. Over 30 samples at tt on the extracted core it read 1.1852 to 1.2112 V in every sample (`signoff sim`, 2026-12-23). The other benches keep Sparse 1.3, since their operating points converged at their corners; a bench that takes a core operating point under mismatch needs KLU as well.
