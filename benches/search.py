@@ -41,14 +41,7 @@ HEATING = ("heat_on",)
 
 def setting():
     """Header, cells and corner that sign-off hands to the command."""
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        vdd, vddd, temp = (float(os.environ[f"SIGNOFF_{name}"]) for name in ("VDD", "VDDD", "TEMP"))
-    except KeyError as missing:
-        raise st.SimulationError(f"{missing} is not set: run this bench through signoff (make search)") from None
-    return folder, header, cells, vdd, vddd, temp
+    return st.signoff_setting("make search", ("VDD", "VDDD", "TEMP"))
 
 
 def at_temperature(header, temp):

@@ -36,6 +36,19 @@ def errors(text):
     return [line.strip() for line in text.splitlines() if ERRORS.search(line)]
 
 
+def signoff_setting(bench, names=()):
+    """The run folder, header and cells that sign-off hands to a command bench, and the corner's values
+    SIGNOFF_<NAME> for each of names, as floats."""
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        numbers = tuple(float(os.environ[f"SIGNOFF_{name}"]) for name in names)
+    except KeyError as missing:
+        raise SimulationError(f"{missing} is not set: run this bench through signoff ({bench})") from None
+    return (folder, header, cells) + numbers
+
+
 RUNNING = set()
 RUNNING_LOCK = threading.Lock()
 

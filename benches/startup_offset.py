@@ -1,6 +1,5 @@
 """VREF start-up with an op-amp input offset of either sign, on whatever core netlist sign-off hands over."""
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -65,12 +64,7 @@ def worst(errors):
 
 def main():
     argparse.ArgumentParser(description="VREF start-up with an op-amp offset of both signs").parse_args()
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    except KeyError as missing:
-        raise st.SimulationError(f"{missing} is not set: run this bench through signoff") from None
+    folder, header, cells = st.signoff_setting("signoff sim signoff/kelvin_crest.toml startup_offset")
     devices = pair_devices(cells)
     template = DECK.read_text()
     errors = {}

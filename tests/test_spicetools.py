@@ -131,3 +131,37 @@ def test_last_row_splits_nodes_and_branches(tmp_path):
     path.write_text(" time a time vsupply#branch\n 0 1.0 0 -1e-3\n 2e-8 0.5 2e-8 -93e-3\n")
     nodes, branches = st.last_row(path)
     assert nodes == {"a": 0.5} and branches == {"vsupply#branch": -93e-3}
+
+
+# SETTING FROM SIGN-OFF
+
+def signoff_files(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text("* tt\n.temp 27\n")
+    (tmp_path / "cells.spice").write_text(".subckt a b\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+
+
+def test_setting_reads_files_and_numbers_in_order(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    folder, header, cells, temp, vdd = st.signoff_setting("test", ("TEMP", "VDD"))
+    assert (folder, temp, vdd) == (tmp_path, -40.0, 3.3)
+    assert header.startswith("* tt") and cells.startswith(".subckt a")
+
+
+@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_NETLIST", "SIGNOFF_VDDD"])
+def test_setting_refuses_a_missing_variable(tmp_path, monkeypatch, missing):
+    signoff_files(tmp_path, monkeypatch)
+    monkeypatch.delenv(missing, raising=False)
+    with pytest.raises(st.SimulationError, match=missing):
+        st.signoff_setting("test", ("VDD", "VDDD"))
+
+
+def test_setting_refuses_a_garbled_number(tmp_path, monkeypatch):
+    signoff_files(tmp_path, monkeypatch)
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3 V")
+    with pytest.raises(ValueError):
+        st.signoff_setting("test", ("VDD",))
