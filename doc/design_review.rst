@@ -174,8 +174,9 @@ Review of the first landing
        to its code and temperature by 400 us of tracking from the last segment's end, since the whole macro's
        operating point does not converge reliably; the reference sweep is a DC sweep; the loop starts three codes
        below the swept flip.
-     - ``search`` at every corner: in make test on a clean clone it landed on the swept flip at tt, ss_cold and
-       ff_hot, 37 minutes a corner on the schematic core (the time is listed in ``signoff/pending``).
+     - ``search`` at every corner: in make test on a clean clone with the extracted core (commit f288c7c) it
+       landed on the swept flip at tt, ss_cold and ff_hot (codes 16, 19 and 14), 58 to 59 minutes a corner (the
+       time is listed in ``signoff/pending``).
    * - R3
      - A search that ends at a range end passes ``search_lands``.
      - serious

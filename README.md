@@ -43,46 +43,45 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 
 ## Results
 
-The core and its two ladders are drawn, DRC clean and matched by LVS (349 devices, 15 ports). Every bench of the
-macro that holds the core simulates its extracted netlist: Magic's extraction with each resistor body folded onto
-its strip by `layout/extracted.py`, which keeps 9.76 pF of Magic's 9.95 pF of wiring. Rows of blocks without a
-layout are judged on their schematics. The figures below come from `signoff sim` runs of this tree on 2026-12-23,
-each at the three sign-off corners unless the row says otherwise; the clean-clone CI run of the same tree is in
-the last paragraph.
+The core and its two ladders are drawn, DRC clean and matched by LVS. Every bench of the macro that holds the core
+simulates its extracted netlist: Magic's extraction with each resistor body folded onto its strip by
+`layout/extracted.py`, which keeps 9.79 pF of Magic's 9.98 pF of wiring. Rows of blocks without a layout are judged
+on their schematics. The figures below come from the clean-clone run of make test at commit f288c7c on 2026-12-23
+(spec/table.md of that run), each at the three sign-off corners unless the row says otherwise.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| search lands on the swept flip, typical | 0 codes | 0 (code 16 on code 16, 9 steps) | tt (27 C ambient), extracted core | `signoff sim ... search --corner tt` |
-| test-mode steps at the codes next to the flip | 0 wrong | 0 | tt, extracted core | the same run |
+| search lands on the swept flip, typical | 0 codes | 0 (code 16 on code 16, 9 steps) | tt (27 C ambient), extracted core | `search` |
+| search lands on the swept flip, every corner | within 1 code | 0 at every corner (codes 16, 19 and 14) | extracted core | `search` |
+| test-mode steps at the codes next to the flip | 0 wrong | 0 | tt, extracted core | `search` |
 | decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 61.2 uV worst (ff_hot), 43.7 to 61.2 | extracted core | `noise` |
-| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 4 of 90 runs stop on a time step; worst finished 43 (tt), 50 (ss_cold), 106 (ff_hot) uV | schematic | `detector --samples 30` |
+| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 2 of 90 runs stop on a time step (listed); worst finished 51 (tt), 54 (ss_cold), 106 (ff_hot) uV | schematic | `detector` |
 | detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 98 uV worst (ss_cold), 22 to 98 uV | schematic | `detector_long` |
 | detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | `detector_isothermal` |
-| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA at tt, 10.7 to 12.8 uA | extracted core | `idle` |
+| VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA | tt, extracted core | `idle` |
 | DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |
-| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.54 % worst (ss_cold, 10 us) | extracted core | `startup` |
-| start-up with 2 mV of op-amp offset, either sign | at most 1 % | met at ss_cold: 0.021 % (`signoff sim`, 2026-12-23, after the start-up's VREF sense; 72.1 % before it) | extracted core | `startup_offset` |
-| start-up with VDDD 1 ms late | at most 1 % | 0.01 % | extracted core | `startup_vddd_late` |
-| core loop phase margin, 20 pF | at least 60 deg | 81.9 deg worst (tt) | extracted core | `stability` |
-| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 81.4 deg worst (ff_hot) | extracted core | `stability` |
-| core operating point, 30 mismatch samples | 1.1 to 1.3 V | met: 1.185 to 1.211 V in all 30 (`signoff sim`, 2026-12-23, KLU solver) | tt, extracted core | `core_op --samples 30` |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.47 % worst (ss_cold, 10 us) | extracted core | `startup` |
+| start-up with 2 mV of op-amp offset, either sign | at most 1 % | 0.021 % worst (ss_cold) | extracted core | `startup_offset` |
+| start-up with VDDD 1 ms late | at most 1 % | 0.010 % worst | extracted core | `startup_vddd_late` |
+| core loop phase margin, 20 pF | at least 60 deg | 81.8 deg worst (tt) | extracted core | `stability` |
+| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 81.3 deg worst (ff_hot) | extracted core | `stability` |
+| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.188 to 1.217 V | tt, extracted core | `core_op` |
 | heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop` |
 | test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop` |
 | heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | `heater` |
-| por_n release on a 1 ms ramp | at most 2.9 V | 2.58 V worst (ss_cold), 2.55 V at ff_hot | extracted core | `por_release` |
+| por_n release on a 1 ms ramp | at most 2.9 V | 2.58 V worst (ss_cold) | extracted core | `por_release` |
 | release minus VREF-within-1 % supply | at least 0 V | 0.47 V worst (ss_cold) | extracted core | `por_release` |
 | por_n delay after the later supply | at least 5 us | 21.8 us worst (ff_hot) | schematic | `por` |
 
-The drawn core is 1245 x 185 um (0.230 mm2). Its layout is in doc/bgr_core_layout.png. Its own configuration
+That run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with the Miller-capacitor fault caught.
+make test took 59.3 minutes and 344 core-minutes of CPU on 8 cores that two other jobs shared. The search bench set
+the wall time, at 57.8 to 58.8 minutes a corner against the 5 that the architecture set (listed in signoff/pending).
+The detector's own error (live minus held at the compare, against the swept change) was at most 94.7 uV at tt,
+150.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in the test-mode steps. The test mux's hold buffer, whose
+input pair moves charge onto C_H as its tail follows the die temperature, is the cause (listed).
+
+The drawn core is 0.231 mm2 (231,060 um2 in the bgr_core run of the same make test). Its layout is in doc/bgr_core_layout.png. Its own configuration
 judges the loop's phase margin on the folded netlist. The op-amp pair is interdigitated in groups of four.
-
-The last clean-clone run of make test (90.6 minutes, 396 core-minutes, on a shared machine) ended SIGNOFF PASS for bgr_core and SIGNOFF FAIL for kelvin_crest: the searches ran out of their time on the extracted core, and the planted Miller fault still patched only the schematic. Both are now listed or changed, and not yet rerun.
-
-The reference sweep of the search bench at tt put the flip at code 16. The search at tt took 78 minutes on a
-shared machine, against 29.5 to 37 minutes a corner on the schematic core in the last clean-clone run, and 5 in the
-architecture (listed in signoff/pending). The detector's own error (live minus held at the compare, against the swept change) was -5.4 to +9.9 uV in the closed loop and +90.5 and +94.7 uV in the two test-mode steps. The test
-mux's hold buffer, whose input pair moves charge onto C_H as its tail follows the die temperature, is the cause
-(listed).
 
 ## Slope decision
 
