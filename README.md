@@ -39,7 +39,8 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 | por | analog/por.spice | VDD power-on reset and VDDD-good detector |
 | level_up, level_down | analog/level_up.spice, analog/level_down.spice | VDDD to VDD shifters with a safe state, HV-input inverter on VDDD |
 | top | analog/kelvin_crest.spice | wires the blocks and the controller's pins |
-| trim_ctrl | rtl/trim_ctrl.sv | controller, with a vote at the codes next to the flip |
+| trim_ctrl | rtl/trim_ctrl.sv | controller, with a vote at the codes next to the flip; placed and routed by the stock OpenROAD flow (flow/) |
+| model | model/kelvin_crest_model.sv | real-number core, thermal RC, detector offset, droop and decision noise around trim_ctrl, first cut with typical parameters |
 
 ## Results
 
@@ -107,7 +108,7 @@ to positive and a descent from code 31 to code 0 add up to 945 steps, 152 s at W
 ## Running it
 
 The project needs the chip machine's tools: ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
-KLayout for the drawn core, Python 3 with pytest, and `signoff`, the sign-off command installed on the machine. The
+KLayout for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` for the controller, Python 3 with pytest, and `signoff`, the sign-off command installed on the machine. The
 kit is read from `$PDK_ROOT`.
 
 ```
@@ -157,8 +158,10 @@ The design notes in `doc/notes/` record what the bench and the blocks needed.
 | rtl/ | the controller |
 | benches/ | ngspice decks and the search bench with its helpers |
 | layout/ | the Magic script that draws bgr_core, its GDS post-processing, the folding of its extraction and its rendering |
-| tb/ | the controller's smoke test and the d_cosim wrapper |
+| tb/ | the controller's smoke test, its self-checking bench around the model, its reset test and the d_cosim wrapper |
+| model/ | the real-number model |
+| flow/ | the stock OpenROAD flow's configuration, constraints and script for trim_ctrl |
 | signoff/ | the configurations, the copy of the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, which is not part of sign-off |
 | tests/ | pytest tests of the measurement code, planted faults under tests/faults/ |
-| doc/ | the design review table, the crossing results, design notes and the layout plot |
+| doc/ | the datasheet, the design review table, the crossing results, design notes and the layout plot |

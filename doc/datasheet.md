@@ -1,0 +1,97 @@
+# kelvin-crest datasheet
+
+kelvin-crest is a 1.2 V bandgap reference macro on IHP SG13G2 that trims its own temperature coefficient. A current-mode core on an npn13G2 1:8 pair sets VREF = R3 (ΔVBE/R1 + VBE/R2), and a 5-bit code sets R2, which moves the CTAT weight. At one tester temperature the controller heats the die by about 30 K with an on-chip heater, asks a sample-and-hold slope detector whether VREF rose or fell, and steps the code up from 0 until the slope turns negative. The codes next to the flip are decided by a vote of repeated compares. The analog blocks run from VDD on sg13_hv devices, and the controller is synthesised onto sg13g2 standard cells and runs from VDDD.
+
+Every figure below names its source. "CI" means the clean-clone run of make test at commit f288c7c on 2026-12-23, whose rows are judged on the extracted core where the row holds the core and on the schematic elsewhere.
+
+## Pins
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.3 V | analog supply and ground, heater included |
+| VDDD, VSSD | supply | 1.2 V | controller supply |
+| CLK | in | VDDD | 1 MHz clock |
+| EN | in | VDDD | enables the macro; low aborts a step with the heater off and keeps CODE and DONE |
+| TRIM_START | in | VDDD | with TM low, a rising edge in IDLE starts a search from code 0; with TM high it selects the PTAT node on TEST |
+| WAIT[1:0] | in | VDDD | heat and cool times of 80 ms × 2^WAIT, read at the start of a step |
+| TM | in | VDDD | test mode; a rising edge aborts a search |
+| CODE_FORCE[4:0] | in | VDDD | forced code, registered in IDLE and at a STEP edge |
+| STEP | in | VDDD | with TM high, a rising edge runs one step at the forced code |
+| VREF | out | VDD | reference, about 800 kΩ output resistance, no DC load |
+| CODE[4:0] | out | VDDD | latched code, mid-scale after power-on until DONE |
+| SLOPE | out | VDDD | sign of the last step, 1 for a rising VREF |
+| DONE | out | VDDD | the search has ended and CODE is latched |
+| TEST | analog out | VDD | open with TM low; with TM high VREF, the held sample or the PTAT node |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDD | 3.0 | 3.3 | 3.6 | V |
+| VDDD (not listed in the specification; the controller's core supply) | 1.08 | 1.2 | 1.32 | V |
+| CLK | | 1 | | MHz |
+| VREF load capacitance | | | 20 | pF |
+| Ambient during self-trim | 20 | | 35 | °C |
+| Junction temperature, operation | -40 | | 100 | °C |
+
+VDDD may arrive up to 1 ms after VDD. The power-on reset holds the controller until both supplies are up.
+
+## Performance
+
+| Parameter | Figure | Conditions | Source |
+|---|---|---|---|
+| VREF at the trim ambient, after trim | 1.1996 V (tt, code 16), 1.2142 V (ss_cold, code 19), 1.1904 V (ff_hot, code 14) | 27, 20 and 35 °C ambient | CI, `search` reference sweep, extracted core |
+| VREF range over the codes | 1.159 to 1.243 V (tt), about 2.7 mV a code | 27 °C | CI, `search` reference sweep, extracted core |
+| Landed code against the swept flip | 0 codes at tt, ss_cold and ff_hot | 9 steps from three codes below the flip | CI, `search`, extracted core |
+| Heater power | 0.303 W (tt), 0.252 W (ss_cold), 0.365 W (ff_hot) | mean over the search's steps | CI, `search`, extracted core |
+| VDD current, heater and detector off | 11.6 µA | tt | CI, `idle`, extracted core |
+| DC PSRR of VREF | 76.3 dB worst | codes 0 and 31, every corner | CI, `psrr`, extracted core |
+| Start-up, VREF within | 0.47 % worst | 100 µs after a 10 µs or 1 ms ramp | CI, `startup`, extracted core |
+| Start-up with 2 mV op-amp offset | 0.021 % worst | either sign, every corner | CI, `startup_offset`, extracted core |
+| Start-up with VDDD 1 ms late | 0.010 % worst | every corner | CI, `startup_vddd_late`, extracted core |
+| por_n release | 2.58 V worst | 1 ms VDD ramp | CI, `por_release`, extracted core |
+| Core loop phase margin | 81.3 ° worst | codes 0 and 31, 0 and 20 pF | CI, `stability`, extracted core |
+| Decision noise (an estimate from .noise) | 43.7 to 61.2 µV rms | one compare through the vote, every corner | CI, `noise` and `vote`, extracted core |
+| Detector error, 100 ms hold at 70 °C | 106 µV worst of 88 finished runs | 30 mismatch samples a corner; 2 of 90 runs stop on a time step | CI, `detector`, schematic |
+| Detector error, 640 ms hold at 71 °C | 98 µV worst | no mismatch | CI, `detector_long`, schematic |
+| Heater off after a lost clock | 8.4 µs worst | from the last heat_alive edge | CI, `heater`, schematic |
+
+The trimmed box TC over mismatch, the VREF spread before and after trim over 200 samples a corner and the landing-code histogram come from the real-number model's bench, which is not built yet. They are listed as open in the project's pending list.
+
+## Trim time
+
+One step lasts t_cool + t_heat + 357 µs, with t_cool = t_heat = 80 ms × 2^WAIT.
+
+| WAIT | One step | 32 steps | Vote's bound, 945 steps |
+|---|---|---|---|
+| 00 | 0.160 s | 5.13 s | 152 s |
+| 11 | 1.280 s | 41.0 s | 1210 s |
+
+A search with no noise spends five steps more than a single-compare search, because the flip code and the code below it are each compared three times. The bound of 945 steps is a climb whose every code is voted back to positive followed by a descent from code 31 to code 0, each vote capped at 15 compares.
+
+## Tester procedure
+
+Self-trim:
+
+1. Hold the die at an ambient of 20 to 35 °C with VDD, VDDD and CLK applied, EN high and TM low.
+2. Raise TRIM_START in IDLE. The search starts at code 0.
+3. Wait for DONE, at most the trim time above for the chosen WAIT.
+4. Read CODE and SLOPE. DONE with CODE = 31 and SLOPE = 1, or with CODE = 0 and SLOPE = 0, means that the flip lies outside the range, and the part is binned as a failure.
+
+Test mode:
+
+1. Raise TM in IDLE. A rising TM aborts a running search with the heater off.
+2. Set CODE_FORCE. The ladder takes it in IDLE and at each STEP edge, and the search never overrides it.
+3. Raise STEP. One step runs at the forced code and SLOPE gives its sign.
+4. TEST carries VREF, the held sample or, with TRIM_START high, the PTAT node. The followers are specified into 10 MΩ with 10 to 100 pF. With the tester's 10 MΩ load the followers read about 15 mV low on the schematic, an open item in the pending list.
+
+## Area
+
+| Block | Area | Source |
+|---|---|---|
+| bgr_core with both trim ladders, drawn | 0.231 mm² (1245 × 186 µm) | `make layout`, DRC clean and LVS matched in CI |
+| trim_ctrl, placed and routed | 10,621 µm² of standard cells | `signoff sim` of the `flow` bench on 2026-12-23 |
+
+The heater, slope detector, test mux, POR and level shifters are not drawn yet.
+
+![bgr_core layout](bgr_core_layout.png)
