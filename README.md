@@ -47,8 +47,9 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 The core and its two ladders are drawn, DRC clean and matched by LVS. Every bench of the macro that holds the core
 simulates its extracted netlist: Magic's extraction with each resistor body folded onto its strip by
 `layout/extracted.py`, which keeps 9.79 pF of Magic's 9.98 pF of wiring. Rows of blocks without a layout are judged
-on their schematics. The figures below come from the clean-clone run of make test at commit f288c7c on 2026-12-23
-(spec/table.md of that run), each at the three sign-off corners unless the row says otherwise.
+on their schematics. The figures below come from the clean-clone runs of make test at commits f288c7c and d5dc652
+on 2026-12-23 (spec/table.md of each run), which gave the same figures for every row that both ran; the controller's
+rows come from the second. Each is at the three sign-off corners unless the row says otherwise.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -73,11 +74,15 @@ on their schematics. The figures below come from the clean-clone run of make tes
 | por_n release on a 1 ms ramp | at most 2.9 V | 2.58 V worst (ss_cold) | extracted core | `por_release` |
 | release minus VREF-within-1 % supply | at least 0 V | 0.47 V worst (ss_cold) | extracted core | `por_release` |
 | por_n delay after the later supply | at least 5 us | 21.8 us worst (ff_hot) | schematic | `por` |
+| controller bench failures | 0 | 0 | Icarus, model first cut | `logic` |
+| controller outputs unknown after reset | 0 | 0 | Icarus | `logic` |
+| controller routing violations | 0 | 0 | stock OpenROAD flow | `flow` |
+| controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 95.25 ns setup, 0.102 ns hold | stock OpenROAD flow | `flow` |
 
-That run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with the Miller-capacitor fault caught.
-make test took 59.3 minutes and 344 core-minutes of CPU on 8 cores that two other jobs shared. The search bench set
-the wall time, at 57.8 to 58.8 minutes a corner against the 5 that the architecture set (listed in signoff/pending).
-The detector's own error (live minus held at the compare, against the swept change) was at most 94.7 uV at tt,
+Both runs ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest. The second caught both planted faults
+of the macro (the Miller capacitor and the early decision). make test took 59.7 minutes and 348 core-minutes of CPU
+on 8 cores in the second run. The search bench set the wall time, at 57.2 to 59.0 minutes a corner against the 5
+that the architecture set (listed in signoff/pending). The detector's own error (live minus held at the compare, against the swept change) was at most 94.7 uV at tt,
 150.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in the test-mode steps. The test mux's hold buffer, whose
 input pair moves charge onto C_H as its tail follows the die temperature, is the cause (listed).
 

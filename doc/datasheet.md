@@ -2,7 +2,7 @@
 
 kelvin-crest is a 1.2 V bandgap reference macro on IHP SG13G2 that trims its own temperature coefficient. A current-mode core on an npn13G2 1:8 pair sets VREF = R3 (ΔVBE/R1 + VBE/R2), and a 5-bit code sets R2, which moves the CTAT weight. At one tester temperature the controller heats the die by about 30 K with an on-chip heater, asks a sample-and-hold slope detector whether VREF rose or fell, and steps the code up from 0 until the slope turns negative. The codes next to the flip are decided by a vote of repeated compares. The analog blocks run from VDD on sg13_hv devices, and the controller is synthesised onto sg13g2 standard cells and runs from VDDD.
 
-Every figure below names its source. "CI" means the clean-clone run of make test at commit f288c7c on 2026-12-23, whose rows are judged on the extracted core where the row holds the core and on the schematic elsewhere.
+Every figure below names its source. "CI" means the clean-clone run of make test at commit d5dc652 on 2026-12-23, whose rows are judged on the extracted core where the row holds the core and on the schematic elsewhere.
 
 ## Pins
 
@@ -82,7 +82,7 @@ Test mode:
 
 1. Raise TM in IDLE. A rising TM aborts a running search with the heater off.
 2. Set CODE_FORCE. The ladder takes it in IDLE and at each STEP edge, and the search never overrides it.
-3. Raise STEP. One step runs at the forced code and SLOPE gives its sign.
+3. Raise STEP. One step runs at the forced code and SLOPE gives its sign. STEP passes a two-cycle synchroniser, so a rising edge in the last 2 µs of a step is taken in IDLE and starts the next step. Wait for the step to end before the next rising edge.
 4. TEST carries VREF, the held sample or, with TRIM_START high, the PTAT node. The followers are specified into 10 MΩ with 10 to 100 pF. With the tester's 10 MΩ load the followers read about 15 mV low on the schematic, an open item in the pending list.
 
 ## Area
@@ -90,7 +90,7 @@ Test mode:
 | Block | Area | Source |
 |---|---|---|
 | bgr_core with both trim ladders, drawn | 0.231 mm² (1245 × 186 µm) | `make layout`, DRC clean and LVS matched in CI |
-| trim_ctrl, placed and routed | 10,621 µm² of standard cells | `signoff sim` of the `flow` bench on 2026-12-23 |
+| trim_ctrl, placed and routed | 10,621 µm² of standard cells | CI, `flow` |
 
 The heater, slope detector, test mux, POR and level shifters are not drawn yet.
 
