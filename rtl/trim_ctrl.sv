@@ -39,6 +39,7 @@ module trim_ctrl (
   localparam logic [3:0] DECIDE  = 4'd8;
 
   localparam logic [19:0] WAIT_BASE = 20'd80000;  // 80 ms at 1 MHz
+  localparam logic [2:0]  ALIVE_MARK = 3'b111;     // heat_alive toggles every 8 cycles of HEAT
   localparam logic [4:0]  MID_CODE  = 5'd16;
 
   // VOTES
@@ -289,8 +290,15 @@ module trim_ctrl (
 
   // REGISTERS
   logic [8:0] controls_next;
+  logic       heat_alive_next;
 
   assign controls_next = phase_controls(phase_next, count_next, test_next, tm_sync, start_sync);
+
+  // HEARTBEAT
+  // Every HEAT count ends in ALIVE_MARK's bits at its first cycle, so the
+  // first toggle arms the heater's one-shot as HEAT begins.
+  assign heat_alive_next = controls_next[8] &&
+                           ((count_next[2:0] == ALIVE_MARK) ? !heat_alive : heat_alive);
 
   always_ff @(posedge clk or negedge por_n) begin
     if (!por_n) begin
@@ -323,7 +331,7 @@ module trim_ctrl (
       slope        <= slope_next;
       done         <= done_next;
       lad          <= ladder_code(phase_next, test_next, tm_sync, search_next, force_next, code_next);
-      heat_alive   <= controls_next[8] && !heat_alive;
+      heat_alive   <= heat_alive_next;
       {heat_on, det_en, trk_top, trk_bot, az, cmp, sel_vref, sel_hold, sel_ptat} <= controls_next;
     end
   end

@@ -81,7 +81,7 @@ module trim_ctrl_smoke_tb;
     search(-1);
     check("search ends at code 7", done && code == 5'd7 && !slope && lad == 5'd7);
     check("votes at codes 7 and 6", compares == 13);
-    check("heat_alive toggles with heat_on", heat_cycles == 13 * 20 && alive_toggles >= 13 * 20 - 1);
+    check("heat_alive toggles every 8 cycles of heat_on", heat_cycles == 13 * 20 && alive_toggles == 13 * 4);
 
     // a false negative reading at code 3 is outvoted
     search(3);
