@@ -18,12 +18,32 @@ vc2 c2 0 {vdd*(floor(code/4) - 2*floor(code/8))}
 vc3 c3 0 {vdd*(floor(code/8) - 2*floor(code/16))}
 vc4 c4 0 {vdd*floor(code/16)}
 
+* OPERATING POINT PROBE
+* The B source is v(vref)*v(op_ac), linearised about v(op_ac) = 0, so its AC output is
+* the DC VREF that the same AC run works around. It loads nothing and adds no DC.
+vop_ac op_ac 0 dc 0 ac 1
+bop vref_op 0 v = v(vref)*v(op_ac)
+
+* KLU, as in the core operating-point bench. With Sparse 1.3 both gmin stepping
+* methods fail on a singular matrix on the extracted core at ff_hot, and only source
+* stepping reaches the operating point.
+.option klu
+
 .control
+* VOLTAGE INJECTION
 ac dec 40 10 100meg
+let op_vref_vinj_v = real(v(vref_op)[0])
+
+* CURRENT INJECTION
 alterparam mv=0
 alterparam mi=1
 reset
 ac dec 40 10 100meg
+let op_vref_iinj_v = real(v(vref_op)[0])
+echo op_vref_vinj_v = $&ac1.op_vref_vinj_v
+echo op_vref_iinj_v = $&op_vref_iinj_v
+
+* LOOP GAIN
 let tv = -ac1.v(amp)/ac1.v(gate)
 let ix = -ac2.vinj#branch
 let ti = -ix/(1 + ix)
@@ -34,6 +54,15 @@ meas ac unity_hz when loop_db=0
 meas ac phase_at_unity find loop_deg at=unity_hz
 meas ac dc_gain_db find loop_db at=10
 let phase_margin_deg = 180 + phase_at_unity
+
+* A dead or stuck core can still show a loop with a wide margin. Outside 1.1 to 1.3 V
+* in either run the margin is set to 0 deg, which fails the rows.
+if not ((ac1.op_vref_vinj_v >= 1.1) & (ac1.op_vref_vinj_v <= 1.3))
+  let phase_margin_deg = 0
+end
+if not ((op_vref_iinj_v >= 1.1) & (op_vref_iinj_v <= 1.3))
+  let phase_margin_deg = 0
+end
 print phase_margin_deg
 .endc
 .end
