@@ -15,7 +15,7 @@ module kelvin_crest_model #(
   parameter real R_TH         = 100.0,      // K/W
   parameter real TAU          = 20.0e-3,    // s
   parameter real HEATER_POWER = 0.30,       // W
-  parameter real ALIVE_HOLD   = 20.0e-6,    // s, heat_alive one-shot
+  parameter real ALIVE_HOLD   = 22.0e-6,    // s, heat_alive one-shot, 21.6 to 23.4 us on the schematic
 
   // DETECTOR
   parameter real OFFSET       = 20.0e-6,    // V, left after auto-zero

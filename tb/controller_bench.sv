@@ -97,7 +97,9 @@ module controller_bench;
   // PHASE MONITOR
   // Every phase that ends in the next one is timed against the WAIT that the
   // bench set for its step. The heater, heat_alive, the ladder and DONE are
-  // checked on every cycle and reported once a phase.
+  // checked on every cycle and reported once a phase. heat_alive must toggle
+  // at the first cycle of HEAT and every 8 cycles after it, and stay low
+  // outside HEAT.
   bit         timing_on = 1'b0;
   int         step_wait = 0;      // WAIT that the bench set for the next step
   int         running_wait = 0;
@@ -106,6 +108,8 @@ module controller_bench;
   logic [4:0] step_ladder = 5'd0;
   logic       last_alive = 1'b0;
   bit         heater_wrong = 1'b0, alive_wrong = 1'b0, ladder_wrong = 1'b0, done_wrong = 1'b0;
+
+  localparam int ALIVE_PERIOD = 8;   // cycles between heat_alive toggles
 
   function automatic int phase_length(input logic [3:0] value, input int wait_value);
     case (value)
@@ -132,7 +136,8 @@ module controller_bench;
         check($sformatf("%s lasts %0d cycles", phase_name(last_phase), phase_cycles),
               phase_cycles == phase_length(last_phase, running_wait));
         check($sformatf("heater follows heat_on in %s", phase_name(last_phase)), !heater_wrong);
-        check($sformatf("heat_alive toggles only in HEAT, seen in %s", phase_name(last_phase)), !alive_wrong);
+        check($sformatf("heat_alive toggles every %0d cycles of HEAT and is low outside it, seen in %s",
+                        ALIVE_PERIOD, phase_name(last_phase)), !alive_wrong);
       end
       if (last_phase != IDLE) begin
         check($sformatf("ladder held through %s", phase_name(last_phase)), !ladder_wrong);
@@ -157,7 +162,10 @@ module controller_bench;
 
     if (phase != IDLE) begin
       if (en && clock_run && ((heater > 0.0) != (phase == HEAT))) heater_wrong = 1'b1;
-      if ((phase == HEAT) ? (heat_alive === last_alive) : (heat_alive !== 1'b0)) alive_wrong = 1'b1;
+      if (phase == HEAT) begin
+        if ($isunknown(heat_alive) || ((heat_alive !== last_alive) != ((phase_cycles - 1) % ALIVE_PERIOD == 0)))
+          alive_wrong = 1'b1;
+      end else if (heat_alive !== 1'b0) alive_wrong = 1'b1;
       if (lad !== step_ladder) ladder_wrong = 1'b1;
       if (done !== 1'b0 && !tm) done_wrong = 1'b1;
     end
