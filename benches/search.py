@@ -1,5 +1,7 @@
 import argparse
+import collections
 import concurrent.futures
+import itertools
 import os
 import re
 import subprocess
@@ -25,6 +27,8 @@ FLIP_RANGE = (2, 29)            # the design keeps the swept flip inside these c
 MAX_STEPS = 40                  # a search from flip - 3 needs about 10; more means the loop runs away
 SEGMENT_STEP = 0.5              # us, largest time step of a segment
 SETTLED_AFTER = 400             # us of tracking with the pins held, to move a chain to a step's code and temperature
+SETTLE_STEP = 5                 # us, largest time step of a settling run, of which only the end is kept
+SHUNT = "1e15"                  # ohm from every node to ground, a few fA at the floating hold node
 VREF_LOAD = "20p"
 CARRIED = ("xdut.xdet.xch", "xdut.xdet.xct")   # the hold and tap capacitors, which float through HEAT
 CORE = ("xdut.xcore.", "vref", "xdut.vref_tap", "xdut.ptat", "xdut.gate")   # nodes of the core and its outputs
@@ -70,13 +74,13 @@ xbuf_tm tm_pin tm_src vddd 0 sg13g2_buf_1
 """
 
 
-def controller(vvp, levels, tm=0, force=0, step_at=None):
+def controller(vvp, levels, edges, tm=0, force=0, step_at=None):
     """The controller in d_cosim, its outputs through bridges and cell buffers into the macro's pins.
 
     d_cosim drives its outputs low until its first event, so the operating point and the first nanoseconds would see
     every control low. Each pin is therefore held at its loaded level for the first microsecond, before the first
     clock edge can change any output, and the controller's own output takes over from then on. TM and CODE_FORCE are
-    static, and STEP rises at step_at (us) when it is given."""
+    static, and STEP rises at step_at (us) when it is given. The clock pulses only at the given edges."""
     order = ["lad4", "lad3", "lad2", "lad1", "lad0"] + PINS[5:]
     outputs = " ".join(f"d_{pin}" for pin in order)
     handover = "\n".join(f"alive_{pin} [d_{pin} go] live_{pin} handover_and\n"
@@ -93,7 +97,7 @@ def controller(vvp, levels, tm=0, force=0, step_at=None):
         stepping = (f"vstep step_source 0 pwl 0 0 {step_at}u 0 {step_at + 0.005}u 1.2\n"
                     "astep [step_source] [step_digital] logic_in")
     return f"""
-vclock clock 0 pulse 0 1.2 0.5u 1n 1n 0.499u 1u
+vclock clock 0 pwl {clock_pulses(edges)}
 aclock [clock] [clk] logic_in
 vhigh pin_high 0 1.2
 vlow pin_low 0 0
@@ -113,6 +117,56 @@ adac [{bridged}] [{analog}] logic_out
 .model logic_out dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=5n t_fall=5n
 {buffers}
 """
+
+
+# CLOCK EDGES
+# No analog block sees the clock, and each of its edges costs the solver a restart of its step size. A segment
+# therefore clocks the controller only at the edges where an output can change. The cosimulation wrapper runs the
+# cycles in between at the next edge and stops the bench if an output would have changed in one of them.
+ORDER = ("cool", "track", "hold", "heat", "settle", "az", "compare", "decide")
+LAST_COUNT = {"track": TRACK - 1, "hold": HOLD - 1, "settle": SETTLE - 1, "az": AZ - 1, "compare": COMPARE - 1,
+              "decide": DECIDE - 1}
+ALIVE_MARK = 7                  # heat_alive toggles on entering a HEAT count whose last three bits are ones
+
+
+def wait_count(wait=0):
+    return (round(T_WAIT * 1e6) << wait) - 1
+
+
+def clock_edges(state, cycles):
+    """Edges 1 to cycles of a segment (edge k rises at k - 0.5 us) at which an output can change: phase changes, the
+    top plate opening in HOLD and heat_alive's toggles. From IDLE, COMPARE or DECIDE on, every edge is kept, for the
+    synchronisers and the decision."""
+    phase = next(name for name, number in PHASE.items() if number == state["phase"])
+    count, kept = state["count"], []
+    for edge in range(1, cycles + 1):
+        if phase in ("idle", "compare", "decide"):
+            return kept + list(range(edge, cycles + 1))
+        if count:
+            count -= 1
+            if (phase == "hold" and count == 0) or (phase == "heat" and count % 8 == ALIVE_MARK):
+                kept.append(edge)
+        else:
+            phase = ORDER[ORDER.index(phase) + 1]
+            count = LAST_COUNT.get(phase, wait_count(state.get("wait_latched", 0)))
+            kept.append(edge)
+    return kept
+
+
+def clock_pulses(edges):
+    """A PWL clock with a 1 us period's pulse at each edge: rising at k - 0.5 us, 1 ns edges."""
+    points = ["0 0"]
+    for edge in edges:
+        rise = edge - 0.5
+        points.append(f"{rise:.3f}u 0 {rise + 0.001:.3f}u 1.2 {rise + 0.5:.3f}u 1.2 {rise + 0.501:.3f}u 0")
+    return " ".join(points)
+
+
+def heat_alive_at(count, wait=0):
+    """heat_alive at a HEAT count: 0 before HEAT, toggled on entering every count whose last three bits are ones."""
+    first = wait_count(wait)
+    marked = count + (ALIVE_MARK - count % 8) % 8
+    return ((first - marked) // 8 + 1) % 2 if marked <= first else 0
 
 
 # CONTROLLER STATE
@@ -158,24 +212,28 @@ def code_bits(code):
 
 # RUNS
 
-def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options=""):
+def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options="", shunt=SHUNT):
     return "\n".join([title, at_temperature(header, temp), cells, f'.include "{ROOT}/analog/kelvin_crest.spice"',
-                      frame(vdd, vddd, tm), body, f".option rshunt=1e15 {options}", ".end", ""])
+                      frame(vdd, vddd, tm), body, f".option rshunt={shunt} {options}", ".end", ""])
 
 
 # Operating points of the whole macro failed at one corner or another, from the kit's defaults and even seeded with
 # a settled state one code away, and stopped in an npn13G2 of Q1. A chain therefore starts from the core's own
 # operating point and moves between codes and temperatures by short transients with the pins held. Of the decks
 # of the whole macro, only the reference sweep solves operating points, each code's from the one before, with
-# gmin stepped down by a factor of 2 rather than 10.
-POINT_OPTIONS = "gminfactor=2"
+# gmin stepped down by a factor of 2 rather than 10. KLU took the hot sweep at tt from 86 to 68 s and moved no code's
+# VREF by more than 0.02 uV.
+POINT_OPTIONS = "gminfactor=2 klu"
 CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate": "xdut.gate"}
 
 
 def checked_run(deck_path, folder):
     """st.run, and a failed operating point is an error too: ngspice would go on from a transient one, which leaves
     the latches undecided."""
+    started = time.time()
     text = st.run(deck_path, folder, minutes=60)
+    print(f"{time.strftime('%H:%M:%S')}  {Path(folder).name}/{Path(deck_path).name}: {time.time() - started:.1f} s",
+          file=sys.stderr, flush=True)
     if "Transient op started" in text:
         raise st.SimulationError(f"{deck_path}: the operating point failed and fell back to a transient one")
     return text
@@ -203,35 +261,45 @@ class Bench:
         return run
 
     def first_state(self, name, temp, levels):
-        """The state that a chain starts from: the core's own operating point, at the code of levels and with its
-        bias outputs on VDD, then the whole macro settling around it with the pins held. The core alone converges
-        at every corner, and starting with the core biased keeps Q1 and Q2 out of the low-current region where a
-        power-up of the macro stopped on a time step."""
+        """The state that a chain starts from. The core and the por converge alone at every corner, the core at the
+        code of levels and with its bias outputs on VDD. The whole macro's point is then found with both held, and
+        the macro settles from there with the pins held. Starting with the core biased keeps Q1 and Q2 out of the
+        low-current region where a power-up of the macro stopped on a time step."""
         run = self.folder_for(name)
         bits = " ".join("vdd" if levels[pin] else "0" for pin in PINS[:5])
-        body = "\n".join([f"vdd vdd 0 {self.vdd}", f"xcore vdd 0 vref tap ptat vdd vdd vdd {bits} gate gate bgr_core",
-                          f"cload vref 0 {VREF_LOAD}", ".control", "op", "set wr_vecnames", "wrdata core.txt all",
-                          ".endc", ".option rshunt=1e15", ".end", ""])
-        (run / "core.sp").write_text("\n".join([f"kelvin-crest core alone {name}", at_temperature(self.header, temp),
-                                                self.cells, body]))
-        checked_run(run / "core.sp", run)
-        core, _ = st.last_row(run / "core.txt")
-        ics = {f"xdut.{node}" if node.startswith("xcore.") else CORE_PORTS[node]: volts
-               for node, volts in core.items() if node.startswith("xcore.") or node in CORE_PORTS}
-        if "vref" not in ics:
-            raise st.SimulationError(f"{run}: the core's operating point has no vref")
-        return self.settled(name, temp, levels, ics | {"vdd": self.vdd, "vdd_pin": self.vdd})
+        body = "\n".join([f"vdd vdd 0 {self.vdd}", f"vddd vddd 0 {self.vddd}",
+                          f"xcore vdd 0 vref tap ptat vdd vdd vdd {bits} gate gate bgr_core",
+                          f"cload vref 0 {VREF_LOAD}", "xpor vdd 0 vddd por_n por por", ".control", "op",
+                          "set wr_vecnames", "wrdata alone.txt all", ".endc", f".option rshunt={SHUNT}", ".end", ""])
+        (run / "alone.sp").write_text("\n".join([f"kelvin-crest core and por alone {name}",
+                                                 at_temperature(self.header, temp), self.cells, body]))
+        checked_run(run / "alone.sp", run)
+        alone, _ = st.last_row(run / "alone.txt")
+        core = {f"xdut.{node}" if node.startswith("xcore.") else CORE_PORTS[node]: volts
+                for node, volts in alone.items() if node.startswith("xcore.") or node in CORE_PORTS}
+        por = {f"xdut.{node}": volts for node, volts in alone.items() if node.startswith("xpor.") or
+               node in ("por_n", "por")}
+        if "vref" not in core or "xdut.por_n" not in por:
+            raise st.SimulationError(f"{run}: the operating point alone has no vref or por_n")
 
-    def settled(self, name, temp, levels, ics, tm=0, stop_us=SETTLED_AFTER, before=None):
+        # The macro's point around the held core needed 3.5 minutes of gmin stepping with the 1e15 ohm shunt that
+        # the hold node needs, because every stack node between two off devices floats. With 1 Gohm and KLU it took
+        # 26 s. That point starts the settling run with the real shunt, less the por's nodes, whose tens of nA the
+        # 1 Gohm shunts disturb: from the shunted por the settling run stopped on a time step in its npn.
+        shunted = self.settled(f"{name}_shunted", temp, levels, core | por | {"vdd": self.vdd, "vdd_pin": self.vdd},
+                               stop_us=2, options="klu", shunt="1e9")
+        return self.settled(name, temp, levels, shunted | por)
+
+    def settled(self, name, temp, levels, ics, tm=0, stop_us=SETTLED_AFTER, before=None, options="", shunt=SHUNT):
         """Every node voltage after stop_us of tracking with the controller's pins held by DC sources, from the node
         voltages ics of an earlier state. This keeps every latch where it was, and it moves the chain to a new code
         and temperature where an operating point of the whole macro would not converge."""
         run = self.folder_for(name)
         body = "\n".join([static_pins(levels, before), seeded(ics, "ic"), ".control",
-                          f"tran 0.5u {stop_us}u {stop_us - 0.02}u {SEGMENT_STEP}u", "set wr_vecnames",
-                          "wrdata end.txt all", ".endc"])
+                          f"tran 0.5u {stop_us}u {stop_us - 0.02}u {min(SETTLE_STEP, stop_us / 4)}u",
+                          "set wr_vecnames", "wrdata end.txt all", ".endc"])
         (run / "settle.sp").write_text(deck(f"kelvin-crest settling {name}", self.header, self.cells, self.vdd,
-                                            self.vddd, temp, body, tm=tm))
+                                            self.vddd, temp, body, tm=tm, options=options, shunt=shunt))
         checked_run(run / "settle.sp", run)
         nodes, _ = st.last_row(run / "end.txt")
         return nodes
@@ -249,7 +317,8 @@ class Bench:
             (run / old).unlink(missing_ok=True)
         # Only the last 20 ns are kept, or the last microseconds before the compare, so that every node can be
         # written at the end.
-        body = "\n".join([controller("./ctrl.vvp", levels, tm, state.get("force_code", 0), step_at),
+        edges = clock_edges(state, int(stop_us + 0.5))
+        body = "\n".join([controller("./ctrl.vvp", levels, edges, tm, state.get("force_code", 0), step_at),
                           seeded(ics, "ic"), ".control",
                           f"tran 0.1u {stop_us}u {(HEAT_END + SETTLE + AZ - 2) if compare else stop_us - 0.02}u "
                           f"{SEGMENT_STEP}u",
@@ -343,10 +412,18 @@ def reference_part(bench, name, temp, seed):
     return {code: found[f"vref_{code}"] for code in range(32)}
 
 
+def hot_reference(bench, ambient, seed):
+    """The sweep at ambient plus the heat step, seeded with the first state settled at that temperature: seeded at
+    ambient, its first point took two to five times as long as the whole cold sweep."""
+    hot = ambient + HOT_STEP
+    levels = pin_levels(code_bits(16), TRACKING)
+    return reference_part(bench, "reference_hot", hot, bench.settled("reference_hot_point", hot, levels, seed))
+
+
 def reference(bench, ambient, submit, seed):
     """The change of VREF over the heat step, and VREF at ambient, for every code."""
-    cold, hot = (submit(reference_part, bench, f"reference_{tag}", temp, seed)
-                 for tag, temp in (("cold", ambient), ("hot", ambient + HOT_STEP)))
+    cold = submit(reference_part, bench, "reference_cold", ambient, seed)
+    hot = submit(hot_reference, bench, ambient, seed)
     cold, hot = cold.result(), hot.result()
     return {code: hot[code] - cold[code] for code in range(32)}, cold
 
@@ -370,74 +447,130 @@ def detector_error(found, swept):
     return found[1] - swept
 
 
-# CHAINS OF SEGMENTS
+# STEPS
 
-class Chain:
-    """Steps of one run of the controller, each cool segment continuing from the last segment's end."""
-
-    def __init__(self, bench, tag, ambient, deltas, log, tm=0):
-        self.bench, self.tag, self.ambient, self.deltas, self.log, self.tm = bench, tag, ambient, deltas, log, tm
-        self.rise, self.nodes, self.pins, self.index = 0.0, None, None, 0
-        self.powers, self.errors = [], []
-
-    def step(self, state):
-        """COOL's end to DECIDE at the state's ladder code. Returns the controller's state after DECIDE."""
-        self.index += 1
-        name = f"{self.tag}{self.index:02d}"
-        code = state["force_code"] if state.get("test_step") else state["search_code"]
-        cold = self.ambient + self.rise
-        state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
-        levels = pin_levels(code_bits(code), TRACKING + (("sel_hold",) if self.tm else ()))
-        start = self.bench.settled(f"{name}_point", cold, levels, self.nodes, self.tm, before=self.pins)
-        nodes, power, after, _ = self.bench.segment(f"{name}_cool", cold, state, levels,
-                                                    TRACK_TAIL + HOLD + HEAT_START, start, tm=self.tm)
-        if after["phase"] != PHASE["heat"]:
-            raise st.SimulationError(f"{name}: the cool segment ended in phase {after['phase']}, not HEAT")
-        rise = st.heat(self.rise, power, T_WAIT)
-        hot = self.ambient + rise
-        point = self.bench.settled(f"{name}_hot_point", hot, levels, start, self.tm)
-        levels = pin_levels(code_bits(code), HEATING + (("sel_hold",) if self.tm else ()))
-        levels["heat_alive"] = after.get("heat_alive", 0)
-        # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
-        # and before the track switches move, since the next step starts from an operating point in any case.
-        # DECIDE's pins, which the next step's settling starts from
-        self.pins = pin_levels(code_bits(code), ("sel_hold",) if self.tm else ())
-        self.nodes, _, final, found = self.bench.segment(
-            f"{name}_hot", hot, after | {"count": HEAT_END - 1}, levels,
-            HEAT_END + SETTLE + AZ + COMPARE + DECIDE - 0.497, self.bench.carried(nodes, point, cold, hot),
-            tm=self.tm, compare=True)
-        error = detector_error(found, self.deltas[code])
-        self.powers.append(power)
-        self.errors.append(error)
-        self.rise = st.cool(rise, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
-        self.log(f"{name}: code {code}, {cold:.2f} to {hot:.2f} C, heater {power * 1e3:.1f} mW, live - held "
-                 f"{found[1] * 1e6:+.1f} uV, swept {self.deltas[code] * 1e6:+.1f} uV, detector error "
-                 f"{error * 1e6:+.1f} uV, slope {final.get('slope')}, vote {final.get('vote')} lead "
-                 f"{final.get('lead')}, done {final.get('done')}")
-        return final
+Step = collections.namedtuple("Step", "final nodes pins power error rise")
 
 
-def closed_loop(bench, ambient, deltas, start_code, seed, log):
-    """The search from start_code to DONE. Returns the final state, the number of steps and the chain."""
-    chain = Chain(bench, "step", ambient, deltas, log)
-    chain.nodes, chain.pins = seed, pin_levels(code_bits(16), TRACKING)
-    state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": 0, "lead": 0, "tally": 0,
+def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
+    """COOL's end to DECIDE at the state's ladder code, starting from the node voltages and pins of an earlier
+    tracking state, with the die rise above ambient left from the steps before."""
+    code = state["force_code"] if state.get("test_step") else state["search_code"]
+    cold = ambient + rise
+    state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
+    selected = ("sel_hold",) if tm else ()
+    levels = pin_levels(code_bits(code), TRACKING + selected)
+    start = bench.settled(f"{name}_point", cold, levels, nodes, tm, before=pins)
+    ended, power, after, _ = bench.segment(f"{name}_cool", cold, state, levels, TRACK_TAIL + HOLD + HEAT_START,
+                                           start, tm=tm)
+    if after["phase"] != PHASE["heat"]:
+        raise st.SimulationError(f"{name}: the cool segment ended in phase {after['phase']}, not HEAT")
+    heated = st.heat(rise, power, T_WAIT)
+    hot = ambient + heated
+    point = bench.settled(f"{name}_hot_point", hot, levels, start, tm)
+    levels = pin_levels(code_bits(code), HEATING + selected)
+    levels["heat_alive"] = heat_alive_at(HEAT_END - 1, after.get("wait_latched", 0))
+    # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
+    # and before the track switches move, since the next step starts with a settling run in any case.
+    final_nodes, _, final, found = bench.segment(
+        f"{name}_hot", hot, after | {"count": HEAT_END - 1, "heat_alive": levels["heat_alive"]}, levels,
+        HEAT_END + SETTLE + AZ + COMPARE + DECIDE - 0.497, bench.carried(ended, point, cold, hot), tm=tm, compare=True)
+    error = detector_error(found, deltas[code])
+    log(f"{name}: code {code}, {cold:.2f} to {hot:.2f} C, heater {power * 1e3:.1f} mW, live - held "
+        f"{found[1] * 1e6:+.1f} uV, swept {deltas[code] * 1e6:+.1f} uV, detector error {error * 1e6:+.1f} uV, "
+        f"slope {final.get('slope')}, vote {final.get('vote')} lead {final.get('lead')}, done {final.get('done')}")
+    return Step(final, final_nodes, pin_levels(code_bits(code), selected), power, error, after_step(heated))
+
+
+def after_step(heated):
+    """The die's rise above ambient at the next step's TRACK tail, from its rise at the end of HEAT."""
+    return st.cool(heated, T_WAIT + (SETTLE + AZ + COMPARE + DECIDE + TRACK) * 1e-6)
+
+
+# CLOSED LOOP
+# Every step tracks for 256 us after 80 ms of COOL, so beyond the die's temperature a step keeps nothing of the one
+# before it: the hold and tap capacitors track VREF again, the preamp is zeroed again and the heater's one-shot is
+# reset. The closed loop therefore runs the next steps ahead, each from the first state moved to its code and
+# temperature, on a guess of the controller's decisions from the swept change and of the die's rise from the first
+# step's heater power. Every guess is checked against the controller's own state after each DECIDE and against the
+# rise from the measured powers, and the steps after a wrong guess are run again from the real state.
+CLIMB, CONFIRM, BELOW = 0, 1, 2
+VOTE_MARGIN, VOTE_CAP = 3, 15
+DECISION = ("search_code", "vote", "lead", "tally", "done", "phase")
+AHEAD = 2                       # steps of the closed loop run at once
+RISE_TOLERANCE = 0.01           # K between a guessed die rise and the one from the measured heater powers
+
+
+def guess_next(state, positive):
+    """The controller's state after a step that reads the given slope, as far as the next step needs it. A wrong
+    guess costs time only: the controller's own state decides."""
+    code, vote, lead, tally = state["search_code"], state["vote"], state["lead"], state["tally"]
+    after = state | {"phase": PHASE["cool"], "slope": int(positive)}
+    if vote == CLIMB:
+        if positive and code == 31:
+            return after | {"phase": PHASE["idle"], "code": code, "done": 1}
+        if positive:
+            return after | {"search_code": code + 1}
+        return after | {"vote": CONFIRM, "lead": -1, "tally": 1}
+    lead, tally = lead + (1 if positive else -1), tally + 1
+    if abs(lead) < VOTE_MARGIN and tally < VOTE_CAP:
+        return after | {"lead": lead, "tally": tally}
+    after |= {"lead": 0, "tally": 0}
+    if lead > 0 and vote == CONFIRM:
+        if code == 31:
+            return after | {"phase": PHASE["idle"], "code": code, "done": 1}
+        return after | {"vote": CLIMB, "search_code": code + 1, "slope": 1}
+    if lead > 0:
+        return after | {"phase": PHASE["idle"], "code": code + 1, "done": 1, "slope": 0}
+    if code:
+        return after | {"vote": BELOW, "search_code": code - 1, "slope": 0}
+    return after | {"phase": PHASE["idle"], "code": 0, "done": 1, "slope": 0}
+
+
+def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
+    """The search from start_code to DONE. Returns the final state and the steps in order."""
+    pins = pin_levels(code_bits(16), TRACKING)
+    state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": CLIMB, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 1, "force_code": 0, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_sync": 0}
-    for _ in range(MAX_STEPS):
-        state = chain.step(state)
-        if state.get("done"):
-            return state, chain.index, chain
-        if state["phase"] != PHASE["cool"]:
-            raise st.SimulationError(f"step {chain.index}: the controller went to phase {state['phase']}, "
+    steps, rise, power, running, runs = [], 0.0, None, {}, itertools.count(1)
+    while not state.get("done"):
+        if len(steps) >= MAX_STEPS:
+            raise st.SimulationError(f"the search did not end within {MAX_STEPS} steps")
+        if state["phase"] not in (PHASE["track"], PHASE["cool"]):
+            raise st.SimulationError(f"step {len(steps)}: the controller went to phase {state['phase']}, "
                                      "neither COOL nor done")
-    raise st.SimulationError(f"the search did not end within {MAX_STEPS} steps")
+
+        # the step to be decided next, and guesses beyond it once the first heater power is known
+        wanted = [(state, rise)]
+        while power is not None and len(wanted) < AHEAD and len(steps) + len(wanted) < MAX_STEPS:
+            guess = guess_next(wanted[-1][0], deltas[wanted[-1][0]["search_code"]] > 0)
+            if guess.get("done"):
+                break
+            wanted.append((guess, after_step(st.heat(wanted[-1][1], power, T_WAIT))))
+        keys = [(len(steps) + offset, tuple(guess[name] for name in DECISION)) for offset, (guess, _) in
+                enumerate(wanted)]
+        for stale in [key for key, (old_rise, _) in running.items() if key not in keys or
+                      abs(old_rise - wanted[keys.index(key)][1]) > RISE_TOLERANCE]:
+            log(f"step {stale[0] + 1} was run on a guess that the controller did not confirm")
+            running.pop(stale)[1].cancel()
+        for key, (guess, guess_rise) in zip(keys, wanted):
+            if key not in running:
+                running[key] = guess_rise, submit(run_step, bench, f"step{key[0] + 1:02d}_{next(runs):02d}", guess,
+                                                  ambient, guess_rise, seed, pins, deltas, log)
+
+        done = running.pop(keys[0])[1].result()
+        steps.append(done)
+        power = power or done.power
+        state, rise = done.final, done.rise
+    for _, stale in running.values():
+        stale.cancel()
+    return state, steps
 
 
 def test_mode(bench, ambient, deltas, codes, seed, log):
     """Single steps in test mode at the given forced codes, the first from IDLE after power-up, with the hold and tap
-    capacitors still at 0 V. Returns the slope that each step read."""
-    chain = Chain(bench, "test", ambient, deltas, log, tm=1)
+    capacitors still at 0 V, each later one from the end of the one before. Returns the steps."""
     first = codes[0]
     idle = pin_levels(code_bits(first), ("sel_vref",))
     # The chain tracks in test mode first, then rests in IDLE, where the hold and tap capacitors are emptied as
@@ -445,27 +578,28 @@ def test_mode(bench, ambient, deltas, codes, seed, log):
     tracking = pin_levels(code_bits(first), TRACKING + ("sel_hold",))
     tracked = bench.settled("test_track", ambient, tracking, seed, tm=1, before=pin_levels(code_bits(16), TRACKING))
     resting = bench.settled("test_idle", ambient, idle, tracked, tm=1, stop_us=20, before=tracking)
-    chain.nodes = bench.discharged(resting)
-    held = chain.nodes[HOLD_NODE]
+    emptied = bench.discharged(resting)
     state = {"phase": PHASE["idle"], "count": 0, "search_code": 0, "vote": 0, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 0, "force_code": first, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_meta": 1, "tm_sync": 1, "step_meta": 0, "step_sync": 0, "step_last": 0}
-    edge, _, state, _ = bench.segment("test_step_edge", ambient, state, idle, STEP_EDGE, chain.nodes, tm=1,
+    edge, _, state, _ = bench.segment("test_step_edge", ambient, state, idle, STEP_EDGE, emptied, tm=1,
                                       step_at=0.2)
     if state["phase"] != PHASE["cool"] or not state["test_step"]:
         raise st.SimulationError(f"a STEP edge in IDLE led to phase {state['phase']}, not a COOL test step")
-    log(f"test mode: hold node at {held:.3f} V in IDLE, {edge[HOLD_NODE]:.3f} V {STEP_EDGE} us after the STEP "
-        f"edge, VREF {edge['vref']:.3f} V")
+    log(f"test mode: hold node at {emptied[HOLD_NODE]:.3f} V in IDLE, {edge[HOLD_NODE]:.3f} V {STEP_EDGE} us after "
+        f"the STEP edge, VREF {edge['vref']:.3f} V")
     # COOL lasts 80 ms, so the first step continues from the settled tracking state rather than from the node
     # voltages a few microseconds into COOL.
-    chain.nodes, chain.pins = tracked, tracking
-    slopes = []
-    for code in codes:
-        state = chain.step(state | {"force_code": code, "test_step": 1, "step_sync": 1, "step_last": 1})
-        if state["phase"] != PHASE["idle"] or state.get("done"):
-            raise st.SimulationError(f"the test step at code {code} ended in phase {state['phase']}, not IDLE")
-        slopes.append(state["slope"])
-    return slopes, chain
+    nodes, pins, rise, steps = tracked, tracking, 0.0, []
+    for index, code in enumerate(codes, 1):
+        done = run_step(bench, f"test{index:02d}", state | {"force_code": code, "test_step": 1, "step_sync": 1,
+                                                            "step_last": 1}, ambient, rise, nodes, pins, deltas, log,
+                        tm=1)
+        if done.final["phase"] != PHASE["idle"] or done.final.get("done"):
+            raise st.SimulationError(f"the test step at code {code} ended in phase {done.final['phase']}, not IDLE")
+        steps.append(done)
+        state, nodes, pins, rise = done.final, done.nodes, done.pins, done.rise
+    return steps
 
 
 def build_controller():
@@ -488,9 +622,9 @@ def main():
 
     # The first state, at the middle code, seeds the sweep and both chains, whose first steps move it to their
     # codes. A failure anywhere ends every other run at once.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=AHEAD + 1) as pool:
         def failed(done):
-            if done.exception():
+            if not done.cancelled() and done.exception():
                 log(f"failed: {done.exception()}")
                 st.stop_all()
 
@@ -509,15 +643,15 @@ def main():
             judge(flip, None, None)
             start = max(flip - START_BELOW, 0)
             testing = submit(test_mode, bench, ambient, deltas, (flip - 1, flip + 1), first, log)
-            final, steps, chain = closed_loop(bench, ambient, deltas, start, first, log)
-            slopes, test_chain = testing.result()
+            final, steps = closed_loop(bench, ambient, deltas, start, first, log, submit)
+            tests = testing.result()
         except st.SimulationError:
             st.stop_all()
             raise
 
     judge(flip, final["code"], final["slope"])
-    wrong = int(slopes[0] != 1) + int(slopes[1] != 0)
-    errors = chain.errors + test_chain.errors
+    wrong = int(tests[0].final["slope"] != 1) + int(tests[1].final["slope"] != 0)
+    errors = [step.error for step in steps + tests]
     print(f"reference_code = {flip}")
     print(f"start_code = {start}")
     print(f"landed_code = {final['code']}")
@@ -525,8 +659,8 @@ def main():
     print(f"code_error = {final['code'] - flip}")
     print(f"testmode_errors = {wrong}")
     print(f"detector_step_uv = {max(abs(error) for error in errors) * 1e6:.2f}")
-    print(f"heater_w = {sum(chain.powers) / len(chain.powers):.6f}")
-    print(f"steps = {steps}")
+    print(f"heater_w = {sum(step.power for step in steps) / len(steps):.6f}")
+    print(f"steps = {len(steps)}")
     print(f"ambient_c = {ambient}")
     print(f"search_minutes = {(time.time() - started) / 60:.2f}")
 

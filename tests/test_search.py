@@ -47,7 +47,7 @@ def test_pin_levels_and_static_sources():
 
 def test_handover_holds_loaded_levels():
     levels = search.pin_levels(search.code_bits(2), search.HEATING)
-    text = search.controller("./ctrl.vvp", levels)
+    text = search.controller("./ctrl.vvp", levels, [3])
     assert "aheld_heat_on [one ~go]" in text and "aheld_lad0 [zero ~go]" in text and "aheld_lad1 [one ~go]" in text
 
 
@@ -112,10 +112,10 @@ def test_seeded_leaves_out_static_sources():
 
 def test_controller_pins_in_test_mode():
     levels = search.pin_levels(search.code_bits(17), ("sel_vref",))
-    text = search.controller("./ctrl.vvp", levels, tm=1, force=17, step_at=0.2)
+    text = search.controller("./ctrl.vvp", levels, [1, 2], tm=1, force=17, step_at=0.2)
     assert "actrl [clk por_digital one zero zero zero one one zero zero zero one step_digital slope_digital]" in text
     assert "vstep step_source 0 pwl 0 0 0.2u 0" in text
-    text = search.controller("./ctrl.vvp", levels)
+    text = search.controller("./ctrl.vvp", levels, [1])
     assert "actrl [clk por_digital one zero zero zero zero zero zero zero zero zero zero slope_digital]" in text
 
 
@@ -157,3 +157,76 @@ def test_static_pins_ramp_only_the_pins_that_change():
     assert "vsrc_lad4 src_lad4 0 pwl 0 {vddd*1} 10n {vddd*1} 15n {vddd*0}" in text
     assert "vsrc_det_en src_det_en 0 {vddd*1}" in text
     assert search.static_pins(after) == search.static_pins(after, after)
+
+
+# CLOCK EDGES
+
+def test_cool_segment_clocks_hold_heat_and_the_first_toggle():
+    state = {"phase": search.PHASE["track"], "count": 2}
+    assert search.clock_edges(state, 14) == [3, 4, 5, 13]
+
+
+def test_hot_segment_clocks_phase_edges_and_every_decide_cycle():
+    state = {"phase": search.PHASE["heat"], "count": 7}
+    assert search.clock_edges(state, 107) == [8, 40, 104, 105, 106, 107]
+
+
+def test_idle_clocks_every_edge():
+    assert search.clock_edges({"phase": search.PHASE["idle"], "count": 0}, 4) == [1, 2, 3, 4]
+
+
+def test_longer_wait_moves_the_heat_edges():
+    state = {"phase": search.PHASE["hold"], "count": 0, "wait_latched": 1}
+    assert search.clock_edges(state, 10) == [1, 9]
+
+
+def test_clock_pulses_rise_half_a_microsecond_into_their_cycle():
+    assert search.clock_pulses([3]) == "0 0 2.500u 0 2.501u 1.2 3.000u 1.2 3.001u 0"
+
+
+def test_heat_alive_parity():
+    last = search.wait_count(0)
+    assert last == 79999
+    assert search.heat_alive_at(last) == 1
+    assert search.heat_alive_at(last - 1) == 1
+    assert search.heat_alive_at(last - 8) == 0
+    assert search.heat_alive_at(7) == 0 and search.heat_alive_at(15) == 1
+    assert search.heat_alive_at(search.wait_count(1) - 8) == 0
+
+
+# GUESSES OF THE CLOSED LOOP
+
+def climb(code):
+    return {"phase": search.PHASE["cool"], "search_code": code, "vote": search.CLIMB, "lead": 0, "tally": 0,
+            "done": 0, "slope": 1, "code": 16}
+
+
+def test_guess_climbs_on_a_positive_slope():
+    assert search.guess_next(climb(5), True)["search_code"] == 6
+
+
+def test_guess_starts_a_vote_on_a_negative_slope():
+    after = search.guess_next(climb(5), False)
+    assert (after["search_code"], after["vote"], after["lead"], after["tally"]) == (5, search.CONFIRM, -1, 1)
+
+
+def test_guessed_votes_land_on_the_flip():
+    deltas = {code: 1.1e-3 - code * 2e-4 for code in range(32)}    # flip at code 6 (first negative)
+    state, codes = climb(3), []
+    while not state.get("done"):
+        codes.append(state["search_code"])
+        state = search.guess_next(state, deltas[state["search_code"]] > 0)
+    assert codes == [3, 4, 5, 6, 6, 6, 5, 5, 5]
+    assert state["code"] == 6 and state["slope"] == 0
+
+
+def test_guess_ends_at_the_range_ends():
+    assert search.guess_next(climb(31), True)["done"] == 1
+    below = climb(0) | {"vote": search.BELOW, "lead": -2, "tally": 2}
+    after = search.guess_next(below, False)
+    assert after["done"] == 1 and after["code"] == 0
+
+
+def test_after_step_cools_for_a_whole_step():
+    assert search.after_step(30.0) < 30.0 * 0.02
+    assert search.after_step(30.0) > 30.0 * 0.017

@@ -19,9 +19,10 @@ module trim_ctrl_cosim (
   wire [4:0] code, lad;
   wire       slope, done, heat_on, heat_alive, det_en, trk_top, trk_bot, az, cmp;
   wire       sel_vref, sel_hold, sel_ptat;
+  reg        clk_core = 1'b0;    // clk, after any skipped cycles have been run
 
   trim_ctrl dut (
-    .clk(clk), .por_n(por_n), .en(en), .trim_start(trim_start), .wait_sel(wait_sel),
+    .clk(clk_core), .por_n(por_n), .en(en), .trim_start(trim_start), .wait_sel(wait_sel),
     .tm(tm), .code_force(code_force), .step(step), .slope_in(slope_in),
     .code(code), .slope(slope), .done(done), .lad(lad),
     .heat_on(heat_on), .heat_alive(heat_alive), .det_en(det_en),
@@ -132,8 +133,69 @@ module trim_ctrl_cosim (
                dut.phase, dut.count, dut.code, dut.lad);
   end
 
+  // CLOCK GAPS
+  // A bench may hold the clock through a stretch in which no output changes.
+  // The cycles that it skipped are run at the next rising edge, before the
+  // controller sees that edge, through the controller's own next-state logic,
+  // and an output that would have changed in one of them is an error. The
+  // loaded state stands for the edge 1 us before the first one at 0.5 us.
+  realtime last_rise = -500.0;
+  integer  skipped;
+
+  task skip_cycle;
+    reg [25:0] outs_before;
+    reg [4:0]  lad_next;
+    reg [8:0]  controls_next;
+    reg        alive_next;
+    reg [3:0]  phase_next;
+    reg [19:0] count_next;
+    reg [1:0]  wait_next, vote_next;
+    reg        test_next, slope_next, done_next;
+    reg [4:0]  search_next, force_next, code_next;
+    reg signed [4:0] lead_next;
+    reg [3:0]  tally_next;
+    begin
+      outs_before = outs;
+      lad_next = dut.ladder_code(dut.phase_next, dut.test_next, dut.tm_sync, dut.search_next,
+                                 dut.force_next, dut.code_next);
+      controls_next = dut.controls_next;
+      alive_next = dut.heat_alive_next;
+      {phase_next, count_next, wait_next, test_next, search_next, force_next} =
+        {dut.phase_next, dut.count_next, dut.wait_next, dut.test_next, dut.search_next, dut.force_next};
+      {vote_next, lead_next, tally_next, code_next, slope_next, done_next} =
+        {dut.vote_next, dut.lead_next, dut.tally_next, dut.code_next, dut.slope_next, dut.done_next};
+
+      {dut.phase, dut.count, dut.wait_latched, dut.test_step, dut.search_code, dut.force_code} =
+        {phase_next, count_next, wait_next, test_next, search_next, force_next};
+      {dut.vote, dut.lead, dut.tally, dut.code, dut.slope, dut.done} =
+        {vote_next, lead_next, tally_next, code_next, slope_next, done_next};
+      dut.lad = lad_next;
+      dut.heat_alive = alive_next;
+      {dut.heat_on, dut.det_en, dut.trk_top, dut.trk_bot, dut.az, dut.cmp, dut.sel_vref,
+       dut.sel_hold, dut.sel_ptat} = controls_next;
+      {dut.en_sync, dut.en_meta} = {dut.en_meta, en};
+      {dut.start_last, dut.start_sync, dut.start_meta} = {dut.start_sync, dut.start_meta, trim_start};
+      {dut.tm_sync, dut.tm_meta} = {dut.tm_meta, tm};
+      {dut.step_last, dut.step_sync, dut.step_meta} = {dut.step_sync, dut.step_meta, step};
+      {dut.slope_sync, dut.slope_meta} = {dut.slope_meta, slope_in};
+      #0;
+      if (outs !== outs_before)
+        $display("ERROR: trim_ctrl_cosim: outputs changed from %b to %b in a cycle skipped before %0t",
+                 outs_before, outs, $realtime);
+    end
+  endtask
+
+  always @(clk) begin
+    if (clk === 1'b1) begin
+      skipped = $rtoi(($realtime - last_rise) / 1000.0 + 0.5) - 1;
+      last_rise = $realtime;
+      repeat (skipped) skip_cycle;
+    end
+    clk_core = clk;
+  end
+
   // Written 1 ns after each rising edge, when the new state has settled.
-  always @(posedge clk) begin
+  always @(posedge clk_core) begin
     #1;
     out_file = $fopen("ctrl_state.out", "w");
     $fdisplay(out_file, "phase %0d", dut.phase);
