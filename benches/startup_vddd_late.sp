@@ -15,8 +15,8 @@ vsupply vdd 0 pwl 0 0 {tramp} {vdd}
 vdigital vddd 0 pwl 0 0 {tlate} 0 {tlate+10u} {vddd}
 
 .control
-* The 0.2 us maximum step carries the HBTs past the corner at the end of the ramp.
-tran 0.5u $&t_end 0 0.2u
+* 2 us step limit, as in the start-up bench
+tran 0.5u $&t_end 0 2u
 meas tran vref_wait find v(vref) at=$&t_wait
 meas tran vref_end find v(vref) at=$&t_end
 meas tran por_n_wait find v(xdut.por_n) at=$&t_wait
