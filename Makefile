@@ -1,5 +1,7 @@
 CONFIG := signoff/kelvin_crest.toml
-JOBS ?= 8
+# signoff counts a command bench as one job, but a search runs up to three ngspice chains (two steps and the
+# test-mode chain), so the macro's run takes fewer jobs than the machine has cores
+JOBS ?= 6
 
 .PHONY: all controller smoke pytest search signoff test clean
 
@@ -7,7 +9,7 @@ all: controller
 
 controller: build/cosim/trim_ctrl_cosim.vvp
 
-build/cosim/trim_ctrl_cosim.vvp: rtl/trim_ctrl.sv tb/cosim/trim_ctrl_cosim.v tb/cosim/build.sh
+build/cosim/trim_ctrl_cosim.vvp: rtl/trim_ctrl.sv tb/cosim/trim_ctrl_cosim.v tb/cosim/trim_ctrl_replay.v tb/cosim/build.sh
 	tb/cosim/build.sh
 
 build/smoke.vvp: rtl/trim_ctrl.sv tb/trim_ctrl_smoke_tb.sv
@@ -24,8 +26,8 @@ pytest:
 search: controller extracted
 	signoff sim $(CONFIG) search --corner tt
 
-# every configuration in signoff/, the drawn core beside the macro on two of the jobs, since the macro's searches
-# set the wall time; the logs are printed one after the other
+# every configuration in signoff/, the drawn core beside the macro on two jobs; the logs are printed one after the
+# other
 CORE_JOBS ?= 2
 signoff: controller layout extracted
 	mkdir -p build

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import sys
+import threading
 import time
 from pathlib import Path
 
@@ -19,6 +20,7 @@ T_WAIT = 80e-3                  # heat and cool time at WAIT = 00
 TRACK_TAIL = 3                  # cycles of TRACK simulated after the tracking operating point
 HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater's ramp, its power at the end
 HEAT_END = 8                    # cycles of HEAT in the hot segment, which starts where the cool one ended
+HOT_EDGES = HEAT_END + SETTLE + AZ + COMPARE + DECIDE   # clock edges of the hot segment
 STEP_EDGE = 9                   # cycles from IDLE to COOL after a STEP edge: synchroniser and first COOL cycles
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
@@ -324,7 +326,9 @@ class Bench:
                           f"{SEGMENT_STEP}u",
                           *(["set numdgt=12", f"meas tran held find v({HOLD_NODE}) when v(cmp)=0.6 rise=1",
                              f"meas tran live find v({LIVE_NODE}) when v(cmp)=0.6 rise=1",
-                             "let live_minus_held = live - held", "print held live_minus_held"] if compare else []),
+                             "let live_minus_held = live - held",
+                             f"meas tran reading find v(slope_d) at={HEAT_END + SETTLE + AZ + COMPARE - 0.5}u",
+                             "print held live_minus_held reading"] if compare else []),
                           "set wr_vecnames", "wrdata end.txt all", ".endc"])
         (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", self.header, self.cells,
                                              self.vdd, self.vddd, temp, body, tm=tm))
@@ -337,6 +341,20 @@ class Bench:
         if compare and found is None:
             raise st.SimulationError(f"{run}: the comparator did not fire")
         return nodes, power, read_state(run / "ctrl_state.out"), found
+
+    def replay(self, name, state, reading, tm=0):
+        """The controller's state after a hot segment loaded with state, run in Icarus alone with the comparator's
+        reading held at its input."""
+        run = self.folder_for(name)
+        write_state(run / "ctrl_state.in", state)
+        (run / "ctrl_state.out").unlink(missing_ok=True)
+        command = ["vvp", "-n", str(self.vvp.with_name("trim_ctrl_replay.vvp")), f"+cycles={HOT_EDGES}",
+                   f"+slope={int(reading)}", f"+tm={tm}", f"+force={state.get('force_code', 0)}"]
+        done = subprocess.run(command, cwd=run, capture_output=True, text=True, timeout=120)
+        (run / "replay.log").write_text(done.stdout + done.stderr)
+        if done.returncode or "ERROR" in done.stdout or not (run / "ctrl_state.out").exists():
+            raise st.SimulationError(f"{run}: the controller's replay failed (see replay.log)")
+        return read_state(run / "ctrl_state.out")
 
     def carried(self, nodes, point, cold, hot):
         """Node voltages for the start of a hot segment. The die warms for 80 ms, so the core and VREF start from
@@ -368,10 +386,11 @@ def charge(nodes, device, plus, volts):
 
 
 def comparator_inputs(text):
-    """(held, live minus held) in volts from a segment's log, or None when the comparator did not fire in it."""
+    """(held, live minus held, slope_d) in volts from a segment's log, slope_d at the edge that ends COMPARE, or None
+    when the comparator did not fire in it."""
     found = st.values(text)
-    if "held" in found and "live_minus_held" in found:
-        return found["held"], found["live_minus_held"]
+    if all(name in found for name in ("held", "live_minus_held", "reading")):
+        return found["held"], found["live_minus_held"], found["reading"]
     return None
 
 
@@ -449,7 +468,16 @@ def detector_error(found, swept):
 
 # STEPS
 
-Step = collections.namedtuple("Step", "final nodes pins power error rise")
+Step = collections.namedtuple("Step", "final nodes pins power error rise code start_rise decided reading name")
+
+
+def hot_state(state, wait=0):
+    """The controller's state as a hot segment loads it, HEAT_END cycles before the end of HEAT."""
+    return state | {"phase": PHASE["heat"], "count": HEAT_END - 1, "heat_alive": heat_alive_at(HEAT_END - 1, wait)}
+
+
+def decision(state):
+    return tuple(state[name] for name in DECISION)
 
 
 def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
@@ -457,11 +485,11 @@ def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
     tracking state, with the die rise above ambient left from the steps before."""
     code = state["force_code"] if state.get("test_step") else state["search_code"]
     cold = ambient + rise
-    state = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
+    loaded = state | {"phase": PHASE["track"], "count": TRACK_TAIL - 1}
     selected = ("sel_hold",) if tm else ()
     levels = pin_levels(code_bits(code), TRACKING + selected)
     start = bench.settled(f"{name}_point", cold, levels, nodes, tm, before=pins)
-    ended, power, after, _ = bench.segment(f"{name}_cool", cold, state, levels, TRACK_TAIL + HOLD + HEAT_START,
+    ended, power, after, _ = bench.segment(f"{name}_cool", cold, loaded, levels, TRACK_TAIL + HOLD + HEAT_START,
                                            start, tm=tm)
     if after["phase"] != PHASE["heat"]:
         raise st.SimulationError(f"{name}: the cool segment ended in phase {after['phase']}, not HEAT")
@@ -469,17 +497,27 @@ def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
     hot = ambient + heated
     point = bench.settled(f"{name}_hot_point", hot, levels, start, tm)
     levels = pin_levels(code_bits(code), HEATING + selected)
-    levels["heat_alive"] = heat_alive_at(HEAT_END - 1, after.get("wait_latched", 0))
+    hot_load = hot_state(after, after.get("wait_latched", 0))
+    levels["heat_alive"] = hot_load["heat_alive"]
     # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
     # and before the track switches move, since the next step starts with a settling run in any case.
     final_nodes, _, final, found = bench.segment(
-        f"{name}_hot", hot, after | {"count": HEAT_END - 1, "heat_alive": levels["heat_alive"]}, levels,
-        HEAT_END + SETTLE + AZ + COMPARE + DECIDE - 0.497, bench.carried(ended, point, cold, hot), tm=tm, compare=True)
+        f"{name}_hot", hot, hot_load, levels, HOT_EDGES - 0.497, bench.carried(ended, point, cold, hot), tm=tm,
+        compare=True)
+    reading = found[2] > bench.vddd / 2
+
+    # The replay that later steps at this code may take in place of the analog run must agree with the
+    # cosimulation here.
+    replayed = bench.replay(f"{name}_replay", hot_load, reading, tm)
+    if decision(replayed) != decision(final):
+        raise st.SimulationError(f"{name}: the controller's replay decided {decision(replayed)}, the cosimulation "
+                                 f"{decision(final)}")
     error = detector_error(found, deltas[code])
     log(f"{name}: code {code}, {cold:.2f} to {hot:.2f} C, heater {power * 1e3:.1f} mW, live - held "
         f"{found[1] * 1e6:+.1f} uV, swept {deltas[code] * 1e6:+.1f} uV, detector error {error * 1e6:+.1f} uV, "
         f"slope {final.get('slope')}, vote {final.get('vote')} lead {final.get('lead')}, done {final.get('done')}")
-    return Step(final, final_nodes, pin_levels(code_bits(code), selected), power, error, after_step(heated))
+    return Step(final, final_nodes, pin_levels(code_bits(code), selected), power, error, after_step(heated), code,
+                rise, decision(state), reading, name)
 
 
 def after_step(heated):
@@ -490,15 +528,17 @@ def after_step(heated):
 # CLOSED LOOP
 # Every step tracks for 256 us after 80 ms of COOL, so beyond the die's temperature a step keeps nothing of the one
 # before it: the hold and tap capacitors track VREF again, the preamp is zeroed again and the heater's one-shot is
-# reset. The closed loop therefore runs the next steps ahead, each from the first state moved to its code and
-# temperature, on a guess of the controller's decisions from the swept change and of the die's rise from the first
-# step's heater power. Every guess is checked against the controller's own state after each DECIDE and against the
-# rise from the measured powers, and the steps after a wrong guess are run again from the real state.
+# reset. The controller's vote registers drive no pin. A step's analog run therefore depends only on its code and
+# the die's rise, and the closed loop runs it once for each: from the first state moved to its code and
+# temperature. A later step at the same code and rise takes the comparator's reading of that run, and the
+# controller's RTL decides from it in Icarus. Steps run ahead on a guess of the controller's decisions from the
+# swept change and of the rise from the first step's heater power. A run made on a wrong guess is kept for its code
+# and rise, and the controller's own state decides every step.
 CLIMB, CONFIRM, BELOW = 0, 1, 2
 VOTE_MARGIN, VOTE_CAP = 3, 15
 DECISION = ("search_code", "vote", "lead", "tally", "done", "phase")
-AHEAD = 2                       # steps of the closed loop run at once
-RISE_TOLERANCE = 0.01           # K between a guessed die rise and the one from the measured heater powers
+AHEAD = 2                       # analog runs of the closed loop at once
+RISE_TOLERANCE = 0.01           # K of die rise within which two steps at one code are the same analog run
 
 
 def guess_next(state, positive):
@@ -533,7 +573,18 @@ def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
     state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": CLIMB, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 1, "force_code": 0, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_sync": 0}
-    steps, rise, power, running, runs = [], 0.0, None, {}, itertools.count(1)
+    steps, rise, power, analog, runs = [], 0.0, None, [], itertools.count(1)
+
+    def analog_run(guess, guess_rise):
+        """The analog run at the guess's code and rise, started when none matches."""
+        for code, other_rise, future in analog:
+            if code == guess["search_code"] and abs(other_rise - guess_rise) <= RISE_TOLERANCE:
+                return future
+        future = submit(run_step, bench, f"step{guess['search_code']:02d}_{next(runs):02d}", guess, ambient,
+                        guess_rise, seed, pins, deltas, log)
+        analog.append((guess["search_code"], guess_rise, future))
+        return future
+
     while not state.get("done"):
         if len(steps) >= MAX_STEPS:
             raise st.SimulationError(f"the search did not end within {MAX_STEPS} steps")
@@ -541,31 +592,33 @@ def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
             raise st.SimulationError(f"step {len(steps)}: the controller went to phase {state['phase']}, "
                                      "neither COOL nor done")
 
-        # the step to be decided next, and guesses beyond it once the first heater power is known
-        wanted = [(state, rise)]
-        while power is not None and len(wanted) < AHEAD and len(steps) + len(wanted) < MAX_STEPS:
-            guess = guess_next(wanted[-1][0], deltas[wanted[-1][0]["search_code"]] > 0)
+        # the run that the next step needs, and runs for the guessed steps after it
+        needed = analog_run(state, rise)
+        guess, guess_rise = state, rise
+        for _ in range(MAX_STEPS - len(steps)):
+            if power is None or sum(not future.done() for _, _, future in analog) >= AHEAD:
+                break
+            guess = guess_next(guess, deltas[guess["search_code"]] > 0)
+            guess_rise = after_step(st.heat(guess_rise, power, T_WAIT))
             if guess.get("done"):
                 break
-            wanted.append((guess, after_step(st.heat(wanted[-1][1], power, T_WAIT))))
-        keys = [(len(steps) + offset, tuple(guess[name] for name in DECISION)) for offset, (guess, _) in
-                enumerate(wanted)]
-        for stale in [key for key, (old_rise, _) in running.items() if key not in keys or
-                      abs(old_rise - wanted[keys.index(key)][1]) > RISE_TOLERANCE]:
-            log(f"step {stale[0] + 1} was run on a guess that the controller did not confirm")
-            running.pop(stale)[1].cancel()
-        for key, (guess, guess_rise) in zip(keys, wanted):
-            if key not in running:
-                running[key] = guess_rise, submit(run_step, bench, f"step{key[0] + 1:02d}_{next(runs):02d}", guess,
-                                                  ambient, guess_rise, seed, pins, deltas, log)
+            analog_run(guess, guess_rise)
 
-        done = running.pop(keys[0])[1].result()
-        steps.append(done)
-        power = power or done.power
-        state, rise = done.final, done.rise
-    for _, stale in running.values():
-        stale.cancel()
-    return state, steps
+        run = needed.result()
+        if run.decided == decision(state):
+            step = run
+        else:
+            name = f"step{len(steps) + 1:02d}"
+            final = bench.replay(f"{name}_replay", hot_state(state, state.get("wait_latched", 0)), run.reading)
+            step = run._replace(final=final, decided=decision(state), name=name)
+            log(f"{name}: code {run.code}, the reading of {run.name} replayed, slope {final.get('slope')}, vote "
+                f"{final.get('vote')} lead {final.get('lead')}, done {final.get('done')}")
+        steps.append(step)
+        power = power or step.power
+        state, rise = step.final, step.rise
+    for _, _, future in analog:
+        future.cancel()
+    return state, steps, sum(future.done() and not future.cancelled() for _, _, future in analog)
 
 
 def test_mode(bench, ambient, deltas, codes, seed, log):
@@ -622,9 +675,10 @@ def main():
 
     # The first state, at the middle code, seeds the sweep and both chains, whose first steps move it to their
     # codes. A failure anywhere ends every other run at once.
+    finished = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(max_workers=AHEAD + 1) as pool:
         def failed(done):
-            if not done.cancelled() and done.exception():
+            if not finished.is_set() and not done.cancelled() and done.exception():
                 log(f"failed: {done.exception()}")
                 st.stop_all()
 
@@ -643,11 +697,15 @@ def main():
             judge(flip, None, None)
             start = max(flip - START_BELOW, 0)
             testing = submit(test_mode, bench, ambient, deltas, (flip - 1, flip + 1), first, log)
-            final, steps = closed_loop(bench, ambient, deltas, start, first, log, submit)
+            final, steps, runs = closed_loop(bench, ambient, deltas, start, first, log, submit)
             tests = testing.result()
         except st.SimulationError:
             st.stop_all()
             raise
+
+        # runs made on guesses that no step needed
+        finished.set()
+        st.stop_all()
 
     judge(flip, final["code"], final["slope"])
     wrong = int(tests[0].final["slope"] != 1) + int(tests[1].final["slope"] != 0)
@@ -661,6 +719,7 @@ def main():
     print(f"detector_step_uv = {max(abs(error) for error in errors) * 1e6:.2f}")
     print(f"heater_w = {sum(step.power for step in steps) / len(steps):.6f}")
     print(f"steps = {len(steps)}")
+    print(f"analog_steps = {runs}")
     print(f"ambient_c = {ambient}")
     print(f"search_minutes = {(time.time() - started) / 60:.2f}")
 

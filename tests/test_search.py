@@ -88,9 +88,9 @@ def test_judge_fails_the_top_end():
 # DETECTOR READINGS
 
 def test_comparator_inputs_from_a_log():
-    text = "noise\nheld = 1.199758824e+00\nlive_minus_held = -1.2345e-04\n"
-    assert search.comparator_inputs(text) == (1.199758824, -1.2345e-04)
-    assert search.comparator_inputs("held = 1.2\n") is None
+    text = "noise\nheld = 1.199758824e+00\nlive_minus_held = -1.2345e-04\nreading = 1.08\n"
+    assert search.comparator_inputs(text) == (1.199758824, -1.2345e-04, 1.08)
+    assert search.comparator_inputs("held = 1.2\nlive_minus_held = 1e-4\n") is None
 
 
 def test_detector_error_sign():
