@@ -225,3 +225,69 @@ Review of the first landing
      - moderate
      - Phase-margin benches for both, and the core loop at codes 0 and 31 with 0 and 20 pF.
      - Own rows ``heater_phase_margin``, ``mux_phase_margin`` and ``core_phase_margin_codes``.
+
+Review after the drawn core
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10
+     - make test took 59.7 minutes and 348 core-minutes on 8 cores, so a 2-core machine could not finish inside
+       CI's 120 minutes. The search set the wall time at 57 to 59 minutes a corner.
+     - serious
+     - The controller is clocked only at the edges where an output can change, and the cosimulation wrapper runs
+       the skipped cycles at the next edge, failing the run if an output would have changed in one of them.
+       Settling runs take 5 us steps, the first state starts from the core and the por solved alone, and the
+       reference sweep runs on KLU. A step's analog run depends only on its code and the die's rise, so each is
+       run once and later steps at that code replay its comparator reading through the controller's RTL, checked
+       against the cosimulation at every analog step. Guessed steps run ahead. The start-up decks take a 2 us step
+       limit.
+     - ``search`` (``search_minutes``, ``analog_steps``); the wall and CPU time that ``.ci/run`` prints, recorded
+       in the README.
+   * - R11
+     - heat_alive toggled every clock of HEAT, and each edge drove a capacitor kick about 3 V below VSS, clamped
+       through an n+ junction next to the floating hold capacitors.
+     - serious
+     - heat_alive toggles every 8 cycles. The one-shot compares heat_alive with a copy delayed through an RC and
+       two NOR gates, with no node outside the rails, and holds the heater for about 22 us.
+     - Own rows ``heater_min_node`` (the old driver read -1.33 V) and ``heater_max_node``, ``heater_hold`` and
+       ``heater_hold_ratio``, ``heater_stop``; the controller bench checks the toggle period.
+   * - R12
+     - 2 of 90 detector runs stopped on a time step as the latch resolved at the end of the 100 ms hold, so
+       ``detector_error`` had no figure.
+     - serious
+     - The hold runs with long steps and ends in AZ, and the compare starts from its end state with a short step
+       limit.
+     - ``detector_error`` at every corner over 30 samples; ``detector_long``, ``detector_isothermal``.
+   * - R13
+     - The PSRR and stability decks read a figure from whatever operating point the AC analysis found, so a dead
+       core passed.
+     - moderate
+     - Both decks read VREF's operating point in every run and print a failing figure outside 1.1 to 1.3 V. The
+       stability deck runs on KLU.
+     - ``psrr_dc``, ``core_phase_margin``, ``core_phase_margin_codes`` and ``core_phase_margin_extracted``, each
+       seen to read 0 with R3 shorted and the start-up disabled.
+   * - R14
+     - The start-up pull-up is HV PMOS at L = 100 um and the output cascode one 12 um finger, outside the models'
+       range.
+     - moderate
+     - Not built yet.
+     - ``startup_pullup_range`` in ``signoff/pending``.
+   * - R15
+     - TEST reads VREF and the held sample 14.5 mV low into the tester's 10 Mohm.
+     - moderate
+     - Not built yet.
+     - ``testmode_tester_load`` in ``signoff/pending``.
+   * - R16
+     - The level shifters are not shown to flip at the slow, cold, high-VDD and low-VDDD crossing, and the
+       crossings table predates the Brokaw por and the extracted core.
+     - moderate
+     - Not built yet.
+     - ``crossing_level_shifters`` and the crossing rows in ``signoff/pending``.

@@ -138,16 +138,26 @@ end of HEAT, SETTLE, AZ, COMPARE and DECIDE at the temperature that the measured
 100 K/W and 20 ms). The controller runs in d_cosim, and its state is saved at the end of one segment and loaded at
 the start of the next.
 
-- A search starts from the core's own operating point at code 16, with the whole macro then settling around it for
-  400 us with the controller's pins held by DC sources through cell buffers.
+- The controller is clocked only at the edges where one of its outputs can change, and at every edge of COMPARE and
+  DECIDE. The cosimulation wrapper runs the cycles in between at the next edge, through the controller's own
+  next-state logic, and fails the run if an output would have changed in one of them.
+- A search starts from the operating points of the core (at code 16) and of the por alone. The whole macro's point
+  is found around them with a 1 Gohm shunt on every node, and the macro then settles for 400 us with the
+  controller's pins held by DC sources through cell buffers.
 - The reference code comes from one DC sweep at the ambient and one at 30 K above it, over a code source whose bits
-  drive the ladder pins, seeded with that first state.
-- The closed loop starts in TRACK three codes below the swept flip and runs to DONE. Every step moves the chain to
-  its code and cool temperature by 400 us of tracking with the pins held, starting from the last segment's end.
-- The hot segment starts from the cool segment's end, with the core and VREF from the same tracking run at the hot
+  drive the ladder pins.
+- The closed loop starts in TRACK three codes below the swept flip and runs to DONE. Every step moves the first
+  state to its code and cool temperature by 400 us of tracking with the pins held, because after 80 ms of COOL and
+  256 us of TRACK a step keeps nothing of the one before it but the die's temperature.
+- The hot segment starts from the cool segment's end, with the core and VREF from a tracking run at the hot
   temperature, and with the hold and tap capacitors carrying their charge scaled by C(T_cold)/C(T_hot).
-- Two test-mode steps at the forced codes below and above the flip run beside the closed loop. The first starts
-  from IDLE with the hold and tap capacitors at 0 V and must read SLOPE 1, the second must read SLOPE 0.
+- The controller's vote registers drive no pin, so a step's analog run depends only on its code and the die's rise.
+  Each is run once. A later step at the same code and rise replays that run's comparator reading through the
+  controller's RTL in Icarus, and at every analog step the replay must agree with the cosimulation. The next step
+  runs ahead on a guess of the controller's decision, and the controller's own state decides every step.
+- Two test-mode steps at the forced codes below and above the flip run beside the closed loop, each from the end of
+  the one before. The first starts from IDLE with the hold and tap capacitors at 0 V and must read SLOPE 1, the
+  second must read SLOPE 0.
 - At every step the bench prints live minus held at the compare against the swept change for that code, which is
   the detector's own error with the heat terms in it.
 - The bench fails when the swept flip is missing or outside codes 2 to 29, or when the search ends at code 0 with

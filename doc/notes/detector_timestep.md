@@ -1,33 +1,65 @@
 # Detector: time step failures while the latch resolves
 
-This is partly an open issue.
+The three detector benches (detector, detector_long and detector_isothermal) run each mismatch sample in two parts. benches/detector.py writes both from one template deck and runs them through ngspice:
+
+- The hold run goes from power-up through TRACK, HOLD, HEAT, SETTLE and most of AZ with a 100 us maximum step, once for each TEST level, and ends 20 ns before cmp rises. It writes every node voltage at its end.
+- Each compare deck starts from those voltages with .ic (nodes set by a source are left out) and runs a bisection. Every trial starts 20 ns before cmp with a 5 ns maximum step (2 ns in the first trial), and reads slope_n 50 ns after the strobe.
+
+The bisection moves the held sample down by the trial value, which stands for a live VREF that much higher, so the search no longer needs a hold run for each trial. The windows are the decks' own: the first TEST level is searched over 128 uV either side of zero (256 uV for the long and isothermal decks), TEST at VDD over 8 uV either side of that result, and a window whose search never leaves one edge is searched again over 512 uV.
+
+A run is one sample, and its hold and compare decks are separate ngspice runs with the same header. Each deck prints the threshold shifts of the preamp pair and of one latch device and the values of both 20 pF capacitors, and the bench fails when they differ between decks. Each trial also checks that the held sample starts within 10 nV of the hold's end minus the trial, and that the latch has resolved at the read time. The first trial runs to the end of COMPARE and checks that the decision read 50 ns after the strobe is the one at the end.
+
+On tt samples 1 and 2 the split gave 18 and 14 uV with TEST at 0 V and 17 and 15 uV at VDD, where the continuous deck gave 18, 14, 19 and 17 uV. The search with TEST at VDD has a 2 uV bracket. detector_isothermal read 5 uV, as before.
 
 ## Symptom
 
-During the bisection some transients stopped with "Timestep too small" 0.3 to 0.4 us into COMPARE, and 12 of the 90 mismatch runs of the 100 ms row were voided. The bisection went on with the slope of the stopped transient, so the printed error of such a sample was wrong as well. ngspice named vref as the troubled node. vref is only the first free node of the deck and holds 20 pF, so every node had failed the convergence test at once.
+With the whole run in one transient at a 100 us maximum step, 2 of the 90 detector_error runs stopped with "Timestep too small" as the latch resolved (4 of 90 in an earlier run), so the row had no figure. ngspice named vref, the first free node of the deck, because every node had failed the convergence test at once.
 
-A failing transient repeats only with the bisection's history, because each transient starts from an operating point seeded with the end state of the one before. We replayed the bisection of each failing sample to study it.
+## Causes found and fixed earlier
 
-## Causes found and fixed
-
-- The decision NOR pair had no defined state while the detector was off. In one ff_hot sample the operating point sat at its balance point (q and qb both at 1.75 V), and every transient of that sample stopped on the det_en edge as the pair resolved. en_b now clears qb while the detector is off.
-- The latch tail node floated in reset, set only by leakage. It is now discharged with the other latch nodes.
+- The decision NOR pair had no defined state while the detector was off, and one sample's operating point sat at its balance point. en_b now clears qb while the detector is off.
+- The latch tail node floated in reset. It is now discharged with the other latch nodes.
 - The strobe left the loaded delay stages as a slow ramp into the latch's reset devices. Three plain inverters now square it.
-- The 1e16 ohm shunt on every node did not prevent the failures, and one replayed case passed only once it was removed. It is gone from the decks, so it no longer adds 0.12 fA on the hold node.
-- A bisection that never leaves one edge of its window is repeated over 512 uV either side, so an error beyond the window is measured rather than clipped.
+- A 1e16 ohm shunt on every node did not help and is gone from the decks.
 
-- The maximum step is 100 us rather than 1 ms. ngspice sets its smallest step to 1e-11 of the maximum step and merges breakpoints closer than 5e-5 of it, so at 1 ms it gave up below 10 fs and lost one corner of every 5 ns control edge. A run now costs about 41 s of CPU at ff_hot, against a budget of 30 s.
+## Cause
 
-## What remains
+A stop starts in the first try of a step across the strobe chain's last inverters (d5 to strobe_b) or across the NOR pair. PSP has no voltage limiting, so Newton leaves for NaN, and every shorter retry starts again from that iterate until the step falls below 1e-20 s. In one transient the solver arrived at the strobe on steps shaped by the 100 ms hold, and ngspice's smallest step (1e-11 of the maximum step) and breakpoint merging (5e-5 of it) follow the maximum step as well.
 
-The remaining stops come as the first plain inverter after the loaded delay stages switches, or as the NOR pair takes the decision. With all the fixes above, 2 of 30 samples at ff_hot, 6 of 30 at tt and 2 of 30 at ss_cold (70 C, 100 ms hold) still had a stopped transient. We tried these on replayed failures:
+A short maximum step alone does not cure it. With the split and a 2 ns maximum step, 1 of the 90 runs stopped (tt sample 12, 2 ns before the strobe). We replayed 120 trials near the flip: at a 2 ns step none stopped, and at 1 ns two stopped, again about 1.5 ns before the strobe.
 
-| Change | Result |
-|---|---|
-| more Newton iterations (itl4 = 50) | still fails |
-| trapezoidal integration | fails later in the same run |
-| KLU solver | the replayed failures pass, but 2 of 24 new samples fail |
-| print step of 1 us | the replayed failure passes, 1 of 10 new samples fails |
-| ideal resistors in place of the two rppd filter resistors | both replayed failures pass (ff_hot sample 3, and the isothermal typical run at a 1 ms step) |
+## Fix
 
-The last row points at the kit's rppd model on vref and vref_tap. The filter resistors were not changed, and the failures stay listed in the pending file.
+- The long hold and the compare are split as described above, so the latch only ever runs with short steps.
+- Trials after the first get breakpoints 0.5 ns apart from 6 ns before the strobe to 10 ns after it, on a source of their own. ngspice restarts with a tenth of the gap after each breakpoint. The strobe time does not depend on the input, so the first trial measures it for the rest of the run.
+- The first trial runs with trtol = 1 in place of 7, which shortens the steps as the strobe chain speeds up.
+
+We replayed the full search (6 trials over 128 uV either side, both TEST levels of the 90 samples, about 1080 trials) with each remedy:
+
+| Later trials | Stops | CPU against 2 ns alone |
+|---|---|---|
+| 2 ns, breakpoints | 0 | +3 % |
+| 2 ns, trtol = 1 | 0 | +21 % |
+| 5 ns, breakpoints | 0 | about -18 % |
+
+With 5 ns and breakpoints, 173 of the 179 searches ended in the same bracket as with 2 ns, and 6 one 4 uV bracket away, 3 either way. The later trials therefore run at 5 ns with breakpoints, and the tighter truncation error is used for the first trial only.
+
+## Runs
+
+The 90 detector_error runs, 30 mismatch samples at each corner, 70 C:
+
+| Corner | Runs finished | Worst error | Earlier worst finished |
+|---|---|---|---|
+| tt | 30 of 30 | 50 uV (sample 14) | 51 uV |
+| ss_cold | 30 of 30 | 51 uV (sample 13) | 54 uV |
+| ff_hot | 30 of 30 | 106 uV (sample 20) | 106 uV |
+
+detector_long read 74, 94 and 26 uV at tt, ss_cold and ff_hot (98 uV worst before), and detector_isothermal 5 uV.
+
+With an off 2/0.45 um HV NMOS added from the hold node to VSS in a scratch copy of the detector, the hold node fell 9.0 mV over the hold at tt, and detector_error read 510 uV (the edge of the 512 uV window) on both samples and failed.
+
+A detector run costs 22 to 25 s of CPU when it runs alone (tt), and 21 to 37 s with three runs in parallel on a shared machine (medians 24 to 29 s). Of a run alone, the two hold runs take about 8 s, the compare deck for TEST at 0 V about 10 s (the first trial alone about 3 s) and the one at VDD about 4 s. A detector_long run takes about 30 s.
+
+## Still open
+
+The droop over the hold in these figures is partly numerical (see "Detector: held sample drifts with the time step"). Once the two floating capacitors converge, the hold can run at a 1 ms step, which saves about 4 s a run.
