@@ -74,5 +74,15 @@ crossings: controller layout extracted
 	cat build/crossings/summary.txt
 	cat build/crossings/failed.txt 2>/dev/null || true
 
+# the real-number model over 200 mismatch samples at each corner, outside CI until its CPU time fits the budget
+.PHONY: model
+model: extracted
+	mkdir -p build
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim model/kelvin_crest_model.toml model --corner $$corner --samples 200 -j $(JOBS) \
+	    --out build/model_$$corner > build/model_$$corner.log 2>&1 || exit 1; \
+	  grep -E "^row" build/model_$$corner.log; \
+	done
+
 clean:
 	rm -rf build spec
