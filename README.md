@@ -40,16 +40,16 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 | level_up, level_down | analog/level_up.spice, analog/level_down.spice | VDDD to VDD shifters with a safe state, HV-input inverter on VDDD |
 | top | analog/kelvin_crest.spice | wires the blocks and the controller's pins |
 | trim_ctrl | rtl/trim_ctrl.sv | controller, with a vote at the codes next to the flip; placed and routed by the stock OpenROAD flow (flow/) |
-| model | model/kelvin_crest_model.sv | real-number core, thermal RC, detector offset, droop and decision noise around trim_ctrl, first cut with typical parameters |
+| model | model/kelvin_crest_model.sv | real-number core VREF(T, code) fitted from ngspice runs at each sample, thermal RC, detector offset, droop and decision noise around trim_ctrl, compiled with Verilator (benches/model.py) |
 
 ## Results
 
 The core and its two ladders are drawn, DRC clean and matched by LVS. Every bench of the macro that holds the core
 simulates its extracted netlist: Magic's extraction with each resistor body folded onto its strip by
 `layout/extracted.py`, which keeps 9.79 pF of Magic's 9.98 pF of wiring. Rows of blocks without a layout are judged
-on their schematics. The figures below come from the clean-clone runs of make test at commits f288c7c and d5dc652
-on 2026-12-23 (spec/table.md of each run), which gave the same figures for every row that both ran; the controller's
-rows come from the second. Each is at the three sign-off corners unless the row says otherwise.
+on their schematics. The figures below come from the clean-clone run of make test at commit d384c21 on 2026-12-24
+(its spec/table.md), except the model's, which are named in their rows. Each is at the three sign-off corners
+unless the row says otherwise.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -57,12 +57,14 @@ rows come from the second. Each is at the three sign-off corners unless the row 
 | search lands on the swept flip, every corner | within 1 code | 0 at every corner (codes 16, 19 and 14) | extracted core | `search` |
 | test-mode steps at the codes next to the flip | 0 wrong | 0 | tt, extracted core | `search` |
 | decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 61.2 uV worst (ff_hot), 43.7 to 61.2 | extracted core | `noise` |
-| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | not measured: 2 of 90 runs stop on a time step (listed); worst finished 51 (tt), 54 (ss_cold), 106 (ff_hot) uV | schematic | `detector` |
-| detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 98 uV worst (ss_cold), 22 to 98 uV | schematic | `detector_long` |
+| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | 106 uV worst (ff_hot), 2 to 106, all 90 runs | schematic | `detector` |
+| detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 94 uV worst (ss_cold), 26 to 94 uV | schematic | `detector_long` |
 | detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | `detector_isothermal` |
+| box TC after trim at 20 and 35 C, worst sample | at most 40 ppm/C (stretch 25) | 15.56 ppm/C of 200 samples at tt; 12.1 and 12.5 over 6 samples at ss_cold and ff_hot (outside CI, listed) | model, `signoff sim` on 2026-12-24 | `model` |
+| model against transistors, VREF(57 C) - VREF(27 C), worst code | at most 60 uV | 17.3 uV worst (ff_hot), 11.3 to 17.3 | model and extracted core, `signoff sim` on 2026-12-24 | `agreement` |
 | VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA | tt, extracted core | `idle` |
 | DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |
-| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.47 % worst (ss_cold, 10 us) | extracted core | `startup` |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.46 % worst (ss_cold, 10 us) | extracted core | `startup` |
 | start-up with 2 mV of op-amp offset, either sign | at most 1 % | 0.021 % worst (ss_cold) | extracted core | `startup_offset` |
 | start-up with VDDD 1 ms late | at most 1 % | 0.010 % worst | extracted core | `startup_vddd_late` |
 | core loop phase margin, 20 pF | at least 60 deg | 81.8 deg worst (tt) | extracted core | `stability` |
@@ -70,24 +72,36 @@ rows come from the second. Each is at the three sign-off corners unless the row 
 | core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.188 to 1.217 V | tt, extracted core | `core_op` |
 | heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop` |
 | test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop` |
-| heater off after the clock stops | at most 50 us | 8.4 us worst (ff_hot) | schematic | `heater` |
+| heater off after the clock stops | at most 50 us | 23.6 us worst (ff_hot) | schematic | `heater` |
+| lowest node in the heater driver during HEAT | at least -0.3 V | -0.184 V worst (ss_cold) | schematic | `heater` |
+| highest node in the heater driver, less VDD | at most 0.3 V | 0.107 V worst (ss_cold) | schematic | `heater` |
+| heater held after the last heat_alive edge | at least 16 us | 21.6 us worst (ss_cold) | schematic | `heater` |
+| lowest heater current between toggles, against its average | at least 0.99 | 0.99998 | schematic | `heater` |
 | por_n release on a 1 ms ramp | at most 2.9 V | 2.58 V worst (ss_cold) | extracted core | `por_release` |
 | release minus VREF-within-1 % supply | at least 0 V | 0.47 V worst (ss_cold) | extracted core | `por_release` |
 | por_n delay after the later supply | at least 5 us | 21.8 us worst (ff_hot) | schematic | `por` |
-| controller bench failures | 0 | 0 | Icarus, model first cut | `logic` |
+| controller bench failures | 0 | 0 | Icarus, model | `logic` |
 | controller outputs unknown after reset | 0 | 0 | Icarus | `logic` |
 | controller routing violations | 0 | 0 | stock OpenROAD flow | `flow` |
-| controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 95.25 ns setup, 0.102 ns hold | stock OpenROAD flow | `flow` |
+| controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 95.39 ns setup, 0.104 ns hold | stock OpenROAD flow | `flow` |
 
-Both runs ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest. The second caught both planted faults
-of the macro (the Miller capacitor and the early decision). make test took 59.7 minutes and 348 core-minutes of CPU
-on 8 cores in the second run. The search bench set the wall time, at 57.2 to 59.0 minutes a corner against the 5
-that the architecture set (listed in signoff/pending). The detector's own error (live minus held at the compare, against the swept change) was at most 94.7 uV at tt,
-150.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in the test-mode steps. The test mux's hold buffer, whose
-input pair moves charge onto C_H as its tail follows the die temperature, is the cause (listed).
+The run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with 30 of 32 rows met and both planted
+faults of that run caught (the Miller capacitor and the early decision). The model's rows were not in that run. The
+agreement bench and the model fault, which it catches (about 5000 uV with the ladder bits reversed), were added
+afterwards.
 
-The drawn core is 0.231 mm2 (231,060 um2 in the bgr_core run of the same make test). Its layout is in doc/bgr_core_layout.png. Its own configuration
-judges the loop's phase margin on the folded netlist. The op-amp pair is interdigitated in groups of four.
+make test took 23 minutes and 133.7 core-minutes of CPU on 8 cores, against the 30 minutes and 180 core-minutes
+that keep it inside CI's 120 minutes on a 2-core machine; `.ci/run` prints both. Each search took 14.6 to 14.9
+minutes in that run, beside the 90 detector runs, and 9.0 to 9.7 minutes with `signoff sim` on a less loaded
+machine, at about 17 core-minutes a corner. The model's 600 runs take about 83 core-minutes, so they run outside CI
+(`make model`) until they fit (listed). The detector's own error in the search (live minus held at the compare,
+against the swept change) was at most 94.7 uV at tt, 149.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in
+the test-mode steps. The test mux's hold buffer, whose input pair moves charge onto C_H as its tail follows the die
+temperature, is the cause (listed).
+
+The drawn core is 0.231 mm2 (231,060 um2 in the bgr_core run of the same make test). Its layout is in
+doc/bgr_core_layout.png. Its own configuration judges the loop's phase margin on the folded netlist. The op-amp pair
+is interdigitated in groups of four.
 
 ## Slope decision
 
@@ -112,7 +126,7 @@ to positive and a descent from code 31 to code 0 add up to 945 steps, 152 s at W
 
 ## Running it
 
-The project needs the chip machine's tools: ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
+The project needs the chip machine's tools: ngspice 45 with the kit's OSDI models, Icarus Verilog, Verilator 5 and a C++ compiler for the model, Magic and
 KLayout for the drawn core, OpenROAD-flow-scripts under `$FLOW_HOME` for the controller, Python 3 with pytest, and `signoff`, the sign-off command installed on the machine. The
 kit is read from `$PDK_ROOT`.
 
@@ -122,6 +136,7 @@ make extracted  # extracts it and folds the resistor bodies into build/layout/bg
 make search     # closed-loop self-trim at the typical corner: landed and reference codes
 make crossings  # each block's shortest bench at the crossings of the ranges, outside CI (doc/crossings.md)
 make test       # what CI runs: pytest, the controller smoke test, then signoff run on each configuration
+make model      # the real-number model over 200 mismatch samples at each corner, outside CI
 ```
 
 `signoff` is the project's sign-off. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
