@@ -52,11 +52,11 @@ VDDD may arrive up to 1 ms after VDD. The power-on reset holds the controller un
 | por_n release | 2.58 V worst | 1 ms VDD ramp | CI, `por_release`, extracted core |
 | Core loop phase margin | 81.3 ° worst | codes 0 and 31, 0 and 20 pF | CI, `stability`, extracted core |
 | Decision noise (an estimate from .noise) | 43.7 to 61.2 µV rms | one compare through the vote, every corner | CI, `noise` and `vote`, extracted core |
-| Detector error, 100 ms hold at 70 °C | 106 µV worst of 88 finished runs | 30 mismatch samples a corner; 2 of 90 runs stop on a time step | CI, `detector`, schematic |
-| Detector error, 640 ms hold at 71 °C | 98 µV worst | no mismatch | CI, `detector_long`, schematic |
-| Heater off after a lost clock | 8.4 µs worst | from the last heat_alive edge | CI, `heater`, schematic |
+| Detector error, 100 ms hold at 70 °C | 106 µV worst | 30 mismatch samples a corner, all 90 runs | CI at d384c21, `detector`, schematic |
+| Detector error, 640 ms hold at 71 °C | 94 µV worst | no mismatch | CI at d384c21, `detector_long`, schematic |
+| Heater off after a lost clock | 23.6 µs worst | from the last heat_alive edge, which toggles every 8 clock cycles of HEAT | CI at d384c21, `heater`, schematic |
 
-The trimmed box TC over mismatch, the VREF spread before and after trim over 200 samples a corner and the landing-code histogram come from the real-number model's bench, which is not built yet. They are listed as open in the project's pending list.
+The trimmed box TC over mismatch comes from the real-number model's bench. Over 200 samples at tt its worst is 15.56 ppm/°C (median 11.5), with landed codes 5 to 28 and no range failure, and VREF at 27 °C spans 1.1738 to 1.2274 V before trim and 1.1454 to 1.2589 V after, because the trim moves the level by about 3.4 mV a code (model, `signoff sim` on 2026-12-24). The model agrees with the extracted core on VREF(57 °C) - VREF(27 °C) within 17.3 µV at every code and corner (`agreement`). The runs at ss_cold and ff_hot over 200 samples and the landing-code histogram are listed as open in the project's pending list.
 
 ## Trim time
 
