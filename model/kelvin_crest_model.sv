@@ -127,6 +127,11 @@ module kelvin_crest_model #(
     end
   endtask
 
+  task automatic read_scalar(input int file, input string name, output real value);
+    expect_key(file, name);
+    read_value(file, name, value);
+  endtask
+
   task automatic read_parameters(input string path);
     int file;
     file = $fopen(path, "r");
@@ -137,20 +142,13 @@ module kelvin_crest_model #(
       expect_key(file, row_name(row));
       for (int i = 0; i < FITS; i++) read_value(file, row_name(row), fit_value[row][i]);
     end
-    expect_key(file, "tap_ratio");
-    read_value(file, "tap_ratio", tap_ratio);
-    expect_key(file, "cap_tc1");
-    read_value(file, "cap_tc1", cap_tc1);
-    expect_key(file, "cap_tc2");
-    read_value(file, "cap_tc2", cap_tc2);
-    expect_key(file, "cap_tnom_c");
-    read_value(file, "cap_tnom_c", cap_tnom);
-    expect_key(file, "offset_v");
-    read_value(file, "offset_v", offset);
-    expect_key(file, "droop_v_per_s");
-    read_value(file, "droop_v_per_s", droop_rate);
-    expect_key(file, "noise_v");
-    read_value(file, "noise_v", noise_sigma);
+    read_scalar(file, "tap_ratio", tap_ratio);
+    read_scalar(file, "cap_tc1", cap_tc1);
+    read_scalar(file, "cap_tc2", cap_tc2);
+    read_scalar(file, "cap_tnom_c", cap_tnom);
+    read_scalar(file, "offset_v", offset);
+    read_scalar(file, "droop_v_per_s", droop_rate);
+    read_scalar(file, "noise_v", noise_sigma);
     expect_key(file, "end");
     $fclose(file);
     for (int i = 1; i < FITS; i++)

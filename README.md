@@ -86,14 +86,16 @@ unless the row says otherwise.
 | controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 95.39 ns setup, 0.104 ns hold | stock OpenROAD flow | `flow` |
 
 The run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with 30 of 32 rows met and both planted
-faults of that run caught (the Miller capacitor and the early decision). The model's rows were not in that run. The
-agreement bench and the model fault, which it catches (about 5000 uV with the ladder bits reversed), were added
-afterwards.
+faults of that run caught (the Miller capacitor and the early decision). The model's rows were not in that run. A
+second clean-clone run at commit cc397dd added the agreement bench and the model fault: 31 of 32 rows met
+(model_agreement 17.3 uV worst, as in the row above), all three planted faults of the macro caught, every other
+figure as above.
 
-make test took 23 minutes and 133.7 core-minutes of CPU on 8 cores, against the 30 minutes and 180 core-minutes
-that keep it inside CI's 120 minutes on a 2-core machine; `.ci/run` prints both. Each search took 14.6 to 14.9
-minutes in that run, beside the 90 detector runs, and 9.0 to 9.7 minutes with `signoff sim` on a less loaded
-machine, at about 17 core-minutes a corner. The model's 600 runs take about 83 core-minutes, so they run outside CI
+make test took 23 minutes and 133.7 core-minutes of CPU on 8 cores in the first run and 20 minutes and 127.7
+core-minutes in the second, against the 30 minutes and 180 core-minutes that keep it inside CI's 120 minutes on a
+2-core machine; `.ci/run` prints both. Each search took 14.6 to 14.9 minutes in the first run and 11.5 to 11.9 in
+the second, beside the 90 detector runs, and 9.0 to 9.7 minutes with `signoff sim` on a less loaded machine, at
+about 17 core-minutes a corner. The model's 600 runs take about 83 core-minutes, so they run outside CI
 (`make model`) until they fit (listed). The detector's own error in the search (live minus held at the compare,
 against the swept change) was at most 94.7 uV at tt, 149.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in
 the test-mode steps. The test mux's hold buffer, whose input pair moves charge onto C_H as its tail follows the die
