@@ -60,7 +60,7 @@ unless the row says otherwise.
 | detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | 106 uV worst (ff_hot), 2 to 106, all 90 runs | schematic | `detector` |
 | detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 94 uV worst (ss_cold), 26 to 94 uV | schematic | `detector_long` |
 | detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | `detector_isothermal` |
-| box TC after trim at 20 and 35 C, worst sample | at most 40 ppm/C (stretch 25) | 15.56 ppm/C of 200 samples at tt; 12.1 and 12.5 over 6 samples at ss_cold and ff_hot (outside CI, listed) | model, `signoff sim` on 2026-12-24 | `model` |
+| box TC after trim at 20 and 35 C, worst sample | at most 40 ppm/C (stretch 25) | 16.19 ppm/C worst (ff_hot), 15.56 at tt and 14.13 at ss_cold, 200 samples a corner (outside CI, listed) | model, `signoff sim` on 2026-12-24 | `model` |
 | model against transistors, VREF(57 C) - VREF(27 C), worst code | at most 60 uV | 17.3 uV worst (ff_hot), 11.3 to 17.3 | model and extracted core, `signoff sim` on 2026-12-24 | `agreement` |
 | VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA | tt, extracted core | `idle` |
 | DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |

@@ -56,7 +56,7 @@ VDDD may arrive up to 1 ms after VDD. The power-on reset holds the controller un
 | Detector error, 640 ms hold at 71 °C | 94 µV worst | no mismatch | CI at d384c21, `detector_long`, schematic |
 | Heater off after a lost clock | 23.6 µs worst | from the last heat_alive edge, which toggles every 8 clock cycles of HEAT | CI at d384c21, `heater`, schematic |
 
-The trimmed box TC over mismatch comes from the real-number model's bench. Over 200 samples at tt its worst is 15.56 ppm/°C (median 11.5), with landed codes 5 to 28 and no range failure, and VREF at 27 °C spans 1.1738 to 1.2274 V before trim and 1.1454 to 1.2589 V after, because the trim moves the level by about 3.4 mV a code (model, `signoff sim` on 2026-12-24). The model agrees with the extracted core on VREF(57 °C) - VREF(27 °C) within 17.3 µV at every code and corner (`agreement`). The runs at ss_cold and ff_hot over 200 samples and the landing-code histogram are listed as open in the project's pending list.
+The trimmed box TC over mismatch comes from the real-number model's bench. Over 200 samples at tt its worst is 15.56 ppm/°C (median 11.5), with landed codes 5 to 28 and no range failure, and VREF at 27 °C spans 1.1738 to 1.2274 V before trim and 1.1454 to 1.2589 V after, because the trim moves the level by about 3.4 mV a code (model, `signoff sim` on 2026-12-24). The model agrees with the extracted core on VREF(57 °C) - VREF(27 °C) within 17.3 µV at every code and corner (`agreement`). Over 200 samples at ss_cold and ff_hot the worst box TC is 14.13 and 16.19 ppm/°C, with landed codes 8 to 30 and 3 to 26. One ss_cold sample lands at code 30 at 35 °C, one code beyond the range that the design keeps clear of the ends. The landing-code histogram is listed as open in the project's pending list.
 
 ## Trim time
 
