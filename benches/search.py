@@ -212,6 +212,9 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
+FIRST_PINS = pin_levels(code_bits(16), TRACKING)   # the first state's, code 16 and tracking
+
+
 # RUNS
 
 def deck(title, header, cells, vdd, vddd, temp, body, tm=0, options="", shunt=SHUNT):
@@ -435,8 +438,7 @@ def hot_reference(bench, ambient, seed):
     """The sweep at ambient plus the heat step, seeded with the first state settled at that temperature: seeded at
     ambient, its first point took two to five times as long as the whole cold sweep."""
     hot = ambient + HOT_STEP
-    levels = pin_levels(code_bits(16), TRACKING)
-    return reference_part(bench, "reference_hot", hot, bench.settled("reference_hot_point", hot, levels, seed))
+    return reference_part(bench, "reference_hot", hot, bench.settled("reference_hot_point", hot, FIRST_PINS, seed))
 
 
 def reference(bench, ambient, submit, seed):
@@ -468,12 +470,13 @@ def detector_error(found, swept):
 
 # STEPS
 
-Step = collections.namedtuple("Step", "final nodes pins power error rise code start_rise decided reading name")
+Step = collections.namedtuple("Step", "final nodes pins power error rise code decided reading name")
 
 
-def hot_state(state, wait=0):
+def hot_state(state):
     """The controller's state as a hot segment loads it, HEAT_END cycles before the end of HEAT."""
-    return state | {"phase": PHASE["heat"], "count": HEAT_END - 1, "heat_alive": heat_alive_at(HEAT_END - 1, wait)}
+    heat_alive = heat_alive_at(HEAT_END - 1, state.get("wait_latched", 0))
+    return state | {"phase": PHASE["heat"], "count": HEAT_END - 1, "heat_alive": heat_alive}
 
 
 def decision(state):
@@ -497,7 +500,7 @@ def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
     hot = ambient + heated
     point = bench.settled(f"{name}_hot_point", hot, levels, start, tm)
     levels = pin_levels(code_bits(code), HEATING + selected)
-    hot_load = hot_state(after, after.get("wait_latched", 0))
+    hot_load = hot_state(after)
     levels["heat_alive"] = hot_load["heat_alive"]
     # The segment ends 3 ns after the clock edge that ends DECIDE, once the controller has written its next state
     # and before the track switches move, since the next step starts with a settling run in any case.
@@ -517,7 +520,7 @@ def run_step(bench, name, state, ambient, rise, nodes, pins, deltas, log, tm=0):
         f"{found[1] * 1e6:+.1f} uV, swept {deltas[code] * 1e6:+.1f} uV, detector error {error * 1e6:+.1f} uV, "
         f"slope {final.get('slope')}, vote {final.get('vote')} lead {final.get('lead')}, done {final.get('done')}")
     return Step(final, final_nodes, pin_levels(code_bits(code), selected), power, error, after_step(heated), code,
-                rise, decision(state), reading, name)
+                decision(state), reading, name)
 
 
 def after_step(heated):
@@ -569,7 +572,6 @@ def guess_next(state, positive):
 
 def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
     """The search from start_code to DONE. Returns the final state and the steps in order."""
-    pins = pin_levels(code_bits(16), TRACKING)
     state = {"phase": PHASE["track"], "count": 0, "search_code": start_code, "vote": CLIMB, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 1, "force_code": 0, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_sync": 0}
@@ -581,7 +583,7 @@ def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
             if code == guess["search_code"] and abs(other_rise - guess_rise) <= RISE_TOLERANCE:
                 return future
         future = submit(run_step, bench, f"step{guess['search_code']:02d}_{next(runs):02d}", guess, ambient,
-                        guess_rise, seed, pins, deltas, log)
+                        guess_rise, seed, FIRST_PINS, deltas, log)
         analog.append((guess["search_code"], guess_rise, future))
         return future
 
@@ -609,7 +611,7 @@ def closed_loop(bench, ambient, deltas, start_code, seed, log, submit):
             step = run
         else:
             name = f"step{len(steps) + 1:02d}"
-            final = bench.replay(f"{name}_replay", hot_state(state, state.get("wait_latched", 0)), run.reading)
+            final = bench.replay(f"{name}_replay", hot_state(state), run.reading)
             step = run._replace(final=final, decided=decision(state), name=name)
             log(f"{name}: code {run.code}, the reading of {run.name} replayed, slope {final.get('slope')}, vote "
                 f"{final.get('vote')} lead {final.get('lead')}, done {final.get('done')}")
@@ -629,7 +631,7 @@ def test_mode(bench, ambient, deltas, codes, seed, log):
     # The chain tracks in test mode first, then rests in IDLE, where the hold and tap capacitors are emptied as
     # after power-up.
     tracking = pin_levels(code_bits(first), TRACKING + ("sel_hold",))
-    tracked = bench.settled("test_track", ambient, tracking, seed, tm=1, before=pin_levels(code_bits(16), TRACKING))
+    tracked = bench.settled("test_track", ambient, tracking, seed, tm=1, before=FIRST_PINS)
     resting = bench.settled("test_idle", ambient, idle, tracked, tm=1, stop_us=20, before=tracking)
     emptied = bench.discharged(resting)
     state = {"phase": PHASE["idle"], "count": 0, "search_code": 0, "vote": 0, "lead": 0, "tally": 0,
@@ -688,7 +690,7 @@ def main():
             return future
 
         try:
-            first = bench.first_state("first_state", ambient, pin_levels(code_bits(16), TRACKING))
+            first = bench.first_state("first_state", ambient, FIRST_PINS)
             deltas, levels = reference(bench, ambient, submit, first)
             for code in range(32):
                 log(f"code {code:2d}: VREF {levels[code]:.6f} V, change over the heat step "
