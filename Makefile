@@ -62,7 +62,7 @@ build/layout/bgr_core_sim.spice: build/layout/bgr_core.gds layout/extracted.py a
 # Each block's shortest bench at the crossings of the specification's ranges, run once outside CI. A bench that
 # fails there is kept in the summary, which doc/crossings.md quotes.
 CROSSINGS := ss_cold_high ff_hot_low ff_cold_high ss_bcs ff_wcs
-CROSSING_BENCHES := stability startup psrr idle noise detector_isothermal heater heater_loop mux_loop por_release
+CROSSING_BENCHES := stability startup psrr idle noise detector_isothermal heater heater_loop mux_loop por_release level_shift
 .PHONY: crossings
 crossings: controller layout extracted
 	rm -rf build/crossings

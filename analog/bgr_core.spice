@@ -199,7 +199,7 @@ xrm_o1 VDD s_o1 VSS rppd w=1u l=1600u
 xpm_o1 d_o gate s_o1 VDD sg13_hv_pmos w=8u l=10u
 xrm_o2 VDD s_o2 VSS rppd w=1u l=1600u
 xpm_o2 d_o gate s_o2 VDD sg13_hv_pmos w=8u l=10u
-xpc_o vref cas d_o VDD sg13_hv_pmos w=12u l=1u
+xpc_o vref cas d_o VDD sg13_hv_pmos w=12u l=1u ng=2    ; two fingers, 10 um at most each
 xrm_det VDD s_det VSS rppd w=1u l=1600u
 xpm_det d_det gate s_det VDD sg13_hv_pmos w=8u l=10u
 xpc_det ib_det cas d_det VDD sg13_hv_pmos w=4u l=1u
@@ -250,15 +250,55 @@ xrz cz amp_out VSS rppd w=1u l=4000u
 
 * START-UP
 * The weak PMOS stack (about 75 nA) pulls y up and turns xsu on while no mirror
-* current flows. The replica leg (0.34 uA) pulls y down once the core runs, 3.3 times
+* current flows. The replica leg (0.34 uA) pulls y down once the core runs, 3.2 times
 * the stack's current at ff, -40 C and 3.6 V. The replica's pull-down passes through
 * xsv, whose gate is VREF: with a few mV of op-amp offset the loop has a second point
 * where the mirror runs but VREF sits near 0.33 V, and there xsv stays off, so the
 * start-up keeps pulling the gate down until VREF is well above the HV threshold.
-xpw0 w1 VSS VDD VDD sg13_hv_pmos w=0.3u l=100u
-xpw1 w2 VSS w1 VDD sg13_hv_pmos w=0.3u l=100u
-xpw2 w3 VSS w2 VDD sg13_hv_pmos w=0.3u l=100u
-xpw3 y VSS w3 VDD sg13_hv_pmos w=0.3u l=100u
+* The stack is forty 10 um devices, 400 um in all, since the HV models end at L = 10 um.
+* Keep its current. A 22-device stack with a replica twice as strong kept the ratio, but
+* on a 10 us ramp y rose faster and xsu pulled the gate down far enough to leave VREF
+* 4.7 % high at ff_hot 100 us after the ramp.
+xpw0 w1 VSS VDD VDD sg13_hv_pmos w=0.3u l=10u          ; narrowest W and longest L in range
+xpw1 w2 VSS w1 VDD sg13_hv_pmos w=0.3u l=10u
+xpw2 w3 VSS w2 VDD sg13_hv_pmos w=0.3u l=10u
+xpw3 w4 VSS w3 VDD sg13_hv_pmos w=0.3u l=10u
+xpw4 w5 VSS w4 VDD sg13_hv_pmos w=0.3u l=10u
+xpw5 w6 VSS w5 VDD sg13_hv_pmos w=0.3u l=10u
+xpw6 w7 VSS w6 VDD sg13_hv_pmos w=0.3u l=10u
+xpw7 w8 VSS w7 VDD sg13_hv_pmos w=0.3u l=10u
+xpw8 w9 VSS w8 VDD sg13_hv_pmos w=0.3u l=10u
+xpw9 w10 VSS w9 VDD sg13_hv_pmos w=0.3u l=10u
+xpw10 w11 VSS w10 VDD sg13_hv_pmos w=0.3u l=10u
+xpw11 w12 VSS w11 VDD sg13_hv_pmos w=0.3u l=10u
+xpw12 w13 VSS w12 VDD sg13_hv_pmos w=0.3u l=10u
+xpw13 w14 VSS w13 VDD sg13_hv_pmos w=0.3u l=10u
+xpw14 w15 VSS w14 VDD sg13_hv_pmos w=0.3u l=10u
+xpw15 w16 VSS w15 VDD sg13_hv_pmos w=0.3u l=10u
+xpw16 w17 VSS w16 VDD sg13_hv_pmos w=0.3u l=10u
+xpw17 w18 VSS w17 VDD sg13_hv_pmos w=0.3u l=10u
+xpw18 w19 VSS w18 VDD sg13_hv_pmos w=0.3u l=10u
+xpw19 w20 VSS w19 VDD sg13_hv_pmos w=0.3u l=10u
+xpw20 w21 VSS w20 VDD sg13_hv_pmos w=0.3u l=10u
+xpw21 w22 VSS w21 VDD sg13_hv_pmos w=0.3u l=10u
+xpw22 w23 VSS w22 VDD sg13_hv_pmos w=0.3u l=10u
+xpw23 w24 VSS w23 VDD sg13_hv_pmos w=0.3u l=10u
+xpw24 w25 VSS w24 VDD sg13_hv_pmos w=0.3u l=10u
+xpw25 w26 VSS w25 VDD sg13_hv_pmos w=0.3u l=10u
+xpw26 w27 VSS w26 VDD sg13_hv_pmos w=0.3u l=10u
+xpw27 w28 VSS w27 VDD sg13_hv_pmos w=0.3u l=10u
+xpw28 w29 VSS w28 VDD sg13_hv_pmos w=0.3u l=10u
+xpw29 w30 VSS w29 VDD sg13_hv_pmos w=0.3u l=10u
+xpw30 w31 VSS w30 VDD sg13_hv_pmos w=0.3u l=10u
+xpw31 w32 VSS w31 VDD sg13_hv_pmos w=0.3u l=10u
+xpw32 w33 VSS w32 VDD sg13_hv_pmos w=0.3u l=10u
+xpw33 w34 VSS w33 VDD sg13_hv_pmos w=0.3u l=10u
+xpw34 w35 VSS w34 VDD sg13_hv_pmos w=0.3u l=10u
+xpw35 w36 VSS w35 VDD sg13_hv_pmos w=0.3u l=10u
+xpw36 w37 VSS w36 VDD sg13_hv_pmos w=0.3u l=10u
+xpw37 w38 VSS w37 VDD sg13_hv_pmos w=0.3u l=10u
+xpw38 w39 VSS w38 VDD sg13_hv_pmos w=0.3u l=10u
+xpw39 y VSS w39 VDD sg13_hv_pmos w=0.3u l=10u
 xrm_r VDD s_r VSS rppd w=0.5u l=1600u
 xpr sr gate s_r VDD sg13_hv_pmos w=0.5u l=10u
 xns1 sr sr VSS VSS sg13_hv_nmos w=2u l=10u

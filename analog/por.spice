@@ -66,6 +66,9 @@ xnor_p1 nor_mid vdd_bad VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 xnor_p2 good vddd_bad nor_mid VDD sg13_hv_pmos w=1u l=0.45u ng=1
 xnor_n1 good vdd_bad VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 xnor_n2 good vddd_bad VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
+* good carries only the inverter's gates, and at the trip on a slow ramp it jumped
+* 0.4 V in under a microsecond, where the transient's step collapsed. The MIM slows it.
+xcgood good VSS cap_cmim w=4u l=4u
 xinv_bad_p bad good VDD VDD sg13_hv_pmos w=1u l=0.45u ng=1
 xinv_bad_n bad good VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 

@@ -103,18 +103,16 @@ xmz3a   lp rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 xmz3b   ln rst vcm VSS sg13_hv_nmos w=0.3u l=0.45u
 
 * STROBE DELAY
-* The latch fires about 0.4 us after cmp rises, once the preamp has settled on
-* the held sample. Loaded long-channel inverters give the delay, and three plain
-* inverters square the last slow ramp, so the reset devices let go at once.
-xd1    VDD VSS cmp_d d1 slope_detector_inv_slow
-xcd1   d1 VSS cap_cmim w=20u l=20u
-xd2    VDD VSS d1 d2 slope_detector_inv_slow
-xcd2   d2 VSS cap_cmim w=20u l=20u
-xd3    VDD VSS d2 d3 slope_detector_inv_slow
-xcd3   d3 VSS cap_cmim w=20u l=20u
-xd4    VDD VSS d3 d4 slope_detector_inv_slow
-xcd4   d4 VSS cap_cmim w=20u l=20u
-xd5    VDD VSS d4 d5 slope_detector_inv
+* The latch fires 0.4 to 0.65 us after cmp rises, once the preamp has settled
+* from the input switches' kick. An RC of the same rppd and MIM as the preamp
+* sets the delay, so it follows the preamp's settling over the resistor and
+* capacitor corners rather than the device speed. A Schmitt trigger on the
+* ramp snapped ahead of the compare bench's breakpoints and stopped it on a
+* time step, so a weak long-channel inverter takes the ramp instead, and two
+* plain inverters square its output for the reset devices.
+xrd    cmp_d dr VSS rppd w=0.5u l=980u b=0     ; 500k, as each preamp load
+xcd    dr VSS cap_cmim w=34u l=34u             ; 1.7 pF, 0.4 us at bcs and fast devices
+xd5    VDD VSS dr d5 slope_detector_inv_slow   ; weak, 5 uA at most through COMPARE
 xd6    VDD VSS d5 d6 slope_detector_inv
 xd7    VDD VSS d6 strobe_b slope_detector_inv
 

@@ -420,9 +420,9 @@ def detector_run(folder, header, cells, vdd, vddd, live, tap_ratio, leg):
     over its bias current."""
     deck = folder / "detector.sp"
     deck.write_text(detector_deck(header, cells, vdd, vddd, live, tap_ratio, leg))
-    # About one sample in 25 stopped on a time step as the strobe chain's last slow inverter switched, after a
-    # 10 ns step. That run is repeated with 2 ns steps, which every such sample passed with the same reading
-    # within 0.1 mV; a failure of the repeat stands.
+    # With the earlier strobe chain of four slow inverters, about one sample in 25 stopped on a time step as its
+    # last slow inverter switched, after a 10 ns step. Such a run is repeated with 2 ns steps, which every such
+    # sample passed with the same reading within 0.1 mV; a failure of the repeat stands.
     try:
         text = st.run(deck, folder, minutes=10)
     except st.SimulationError as error:

@@ -22,6 +22,7 @@ HEAT_START = 9                  # cycles of HEAT in the cool segment: the heater
 HEAT_END = 8                    # cycles of HEAT in the hot segment, which starts where the cool one ended
 HOT_EDGES = HEAT_END + SETTLE + AZ + COMPARE + DECIDE   # clock edges of the hot segment
 STEP_EDGE = 9                   # cycles from IDLE to COOL after a STEP edge: synchroniser and first COOL cycles
+DIP_WATCH = 150                 # us of COOL after them in which VREF recovers from the emptied capacitors
 PHASE = {"idle": 0, "cool": 1, "track": 2, "hold": 3, "heat": 4, "settle": 5, "az": 6, "compare": 7, "decide": 8}
 HOT_STEP = 30.0                 # K, the reference sweep's step
 START_BELOW = 3                 # the closed loop starts this many codes below the swept flip
@@ -67,7 +68,7 @@ xdut vdd 0 vddd en_pin lad0 lad1 lad2 lad3 lad4 heat_on heat_alive det_en trk_to
 + tm_pin sel_vref sel_hold sel_ptat slope_d por_n_d vref test kelvin_crest
 cload vref 0 {VREF_LOAD}
 rtester test 0 10meg
-ctester test 0 10p
+ctester test 0 100p
 * static pins through cell buffers
 ven_src en_src 0 {vddd}
 xbuf_en en_pin en_src vddd 0 sg13g2_buf_1
@@ -232,6 +233,14 @@ POINT_OPTIONS = "gminfactor=2 klu"
 CORE_PORTS = {"vref": "vref", "tap": "xdut.vref_tap", "ptat": "xdut.ptat", "gate": "xdut.gate"}
 
 
+def kept_from(stop_us, compare, watch):
+    """Start in us of what a segment keeps: the whole segment when VREF is watched, the last microseconds before the
+    compare, or else the last 20 ns."""
+    if watch:
+        return 0
+    return HEAT_END + SETTLE + AZ - 2 if compare else stop_us - 0.02
+
+
 def checked_run(deck_path, folder):
     """st.run, and a failed operating point is an error too: ngspice would go on from a transient one, which leaves
     the latches undecided."""
@@ -309,10 +318,11 @@ class Bench:
         nodes, _ = st.last_row(run / "end.txt")
         return nodes
 
-    def segment(self, name, temp, state, levels, stop_us, ics, tm=0, step_at=None, compare=False):
+    def segment(self, name, temp, state, levels, stop_us, ics, tm=0, step_at=None, compare=False, watch=None):
         """One segment of a step, the controller loaded with state, starting from the node voltages ics. Returns every
         node voltage at its end, the supply power there, the controller's state, and with compare the held sample and
-        live minus held as the comparator fires."""
+        live minus held as the comparator fires. With watch (VREF's level in V) the log also gives VREF's lowest
+        value and the time at which it is back within 1 % of that level."""
         run = self.folder_for(name)
         link = run / "ctrl.vvp"
         link.unlink(missing_ok=True)
@@ -320,18 +330,19 @@ class Bench:
         write_state(run / "ctrl_state.in", state)
         for old in ("ctrl_state.out", "end.txt"):
             (run / old).unlink(missing_ok=True)
-        # Only the last 20 ns are kept, or the last microseconds before the compare, so that every node can be
-        # written at the end.
+        # Little is kept (kept_from), so that every node can be written at the end.
         edges = clock_edges(state, int(stop_us + 0.5))
         body = "\n".join([controller("./ctrl.vvp", levels, edges, tm, state.get("force_code", 0), step_at),
                           seeded(ics, "ic"), ".control",
-                          f"tran 0.1u {stop_us}u {(HEAT_END + SETTLE + AZ - 2) if compare else stop_us - 0.02}u "
-                          f"{SEGMENT_STEP}u",
+                          f"tran 0.1u {stop_us}u {kept_from(stop_us, compare, watch)}u {SEGMENT_STEP}u",
                           *(["set numdgt=12", f"meas tran held find v({HOLD_NODE}) when v(cmp)=0.6 rise=1",
                              f"meas tran live find v({LIVE_NODE}) when v(cmp)=0.6 rise=1",
                              "let live_minus_held = live - held",
                              f"meas tran reading find v(slope_d) at={HEAT_END + SETTLE + AZ + COMPARE - 0.5}u",
                              "print held live_minus_held reading"] if compare else []),
+                          *(["let vref_lowest = vecmin(v(vref))",
+                             f"let vref_back_s = vecmax(time * (v(vref) lt {0.99 * watch}))",
+                             "print vref_lowest vref_back_s"] if watch else []),
                           "set wr_vecnames", "wrdata end.txt all", ".endc"])
         (run / "segment.sp").write_text(deck(f"kelvin-crest search segment {name}", self.header, self.cells,
                                              self.vdd, self.vddd, temp, body, tm=tm))
@@ -343,6 +354,12 @@ class Bench:
         found = comparator_inputs(text) if compare else None
         if compare and found is None:
             raise st.SimulationError(f"{run}: the comparator did not fire")
+        if watch:
+            found = st.values(text)
+            if "vref_lowest" not in found or "vref_back_s" not in found:
+                raise st.SimulationError(f"{run}: no lowest VREF or recovery time in the log")
+            if nodes["vref"] < 0.99 * watch:
+                found["vref_back_s"] = None
         return nodes, power, read_state(run / "ctrl_state.out"), found
 
     def replay(self, name, state, reading, tm=0):
@@ -637,12 +654,15 @@ def test_mode(bench, ambient, deltas, codes, seed, log):
     state = {"phase": PHASE["idle"], "count": 0, "search_code": 0, "vote": 0, "lead": 0, "tally": 0,
              "test_step": 0, "code": 16, "done": 0, "slope": 0, "force_code": first, "wait_latched": 0,
              "en_meta": 1, "en_sync": 1, "tm_meta": 1, "tm_sync": 1, "step_meta": 0, "step_sync": 0, "step_last": 0}
-    edge, _, state, _ = bench.segment("test_step_edge", ambient, state, idle, STEP_EDGE, emptied, tm=1,
-                                      step_at=0.2)
+    # The edge segment runs on into COOL to see VREF recover from the empty capacitors' load.
+    edge, _, state, dip = bench.segment("test_step_edge", ambient, state, idle, STEP_EDGE + DIP_WATCH, emptied, tm=1,
+                                        step_at=0.2, watch=emptied["vref"])
     if state["phase"] != PHASE["cool"] or not state["test_step"]:
         raise st.SimulationError(f"a STEP edge in IDLE led to phase {state['phase']}, not a COOL test step")
-    log(f"test mode: hold node at {emptied[HOLD_NODE]:.3f} V in IDLE, {edge[HOLD_NODE]:.3f} V {STEP_EDGE} us after "
-        f"the STEP edge, VREF {edge['vref']:.3f} V")
+    back = "not within 1 %" if dip["vref_back_s"] is None else f"back within 1 % at {dip['vref_back_s'] * 1e6:.1f} us"
+    log(f"test mode: hold node at {emptied[HOLD_NODE]:.3f} V in IDLE and {edge[HOLD_NODE]:.3f} V "
+        f"{STEP_EDGE + DIP_WATCH} us after the STEP edge; VREF {emptied['vref']:.4f} V before it, lowest "
+        f"{dip['vref_lowest']:.3f} V, {back}")
     # COOL lasts 80 ms, so the first step continues from the settled tracking state rather than from the node
     # voltages a few microseconds into COOL.
     nodes, pins, rise, steps = tracked, tracking, 0.0, []

@@ -9,6 +9,8 @@ xcore vdd 0 vref tap ptat vdd vdd vdd c0 c1 c2 c3 c4 amp gate bgr_core
 vinj gate amp dc 0 ac {mv}
 iinj 0 gate dc 0 ac {mi}
 cload vref 0 {cl}
+* In test mode the test mux's wide follower pair loads the PTAT node by about 1.4 pF.
+cmux ptat 0 1.5p
 
 * LADDER CODE
 * The bits sit at VDD or 0, as the level shifters drive them.

@@ -19,7 +19,7 @@ set mos_table {
     xpc_heat  up    sg13_hv_pmos  3.2  1     1   ib_heat cas   d_heat VDD
     xpc_det   up    sg13_hv_pmos  4    1     1   ib_det  cas   d_det  VDD
     xpc_a     up    sg13_hv_pmos  4    1     1   a       cas   d_a    VDD
-    xpc_o     up    sg13_hv_pmos  12   1     1   vref    cas   d_o    VDD
+    xpc_o     up    sg13_hv_pmos  12   1     2   vref    cas   d_o    VDD
     xpc_b     up    sg13_hv_pmos  4    1     1   ptat    cas   d_b    VDD
     xpc_tm    up    sg13_hv_pmos  4    1     1   ib_tm   cas   d_tm   VDD
     xpb2      up    sg13_hv_pmos  2    10    1   vbp     vbp   VDD    VDD
@@ -49,10 +49,15 @@ set mos_table {
     xsw1b     down  sg13_hv_nmos  20   0.45  4   s1b     c1    s0b    VSS
     xsw0a     down  sg13_hv_nmos  40   0.45  8   s0a     c0    VSS    VSS
     xsw0b     down  sg13_hv_nmos  40   0.45  8   s0b     c0    VSS    VSS
-    xpw0      down  sg13_hv_pmos  0.3  100   1   w1      VSS   VDD    VDD
-    xpw1      down  sg13_hv_pmos  0.3  100   1   w2      VSS   w1     VDD
-    xpw2      down  sg13_hv_pmos  0.3  100   1   w3      VSS   w2     VDD
-    xpw3      down  sg13_hv_pmos  0.3  100   1   y       VSS   w3     VDD
+}
+
+# SERIES STACKS
+# A stack of single devices, named by the prefix and a count from the top, folded into two tiers.
+# Each inner node joins its neighbour on metal2 and the tiers meet at their right-hand ends, so
+# only the stack's two ends take channel tracks.
+# prefix  side  model  w  l  count  top  bottom  gate  body
+set stack_table {
+    xpw       down  sg13_hv_pmos  0.3  10    40  VDD     y     VSS    VDD
 }
 
 # LONG RESISTORS
@@ -164,6 +169,11 @@ foreach {name side model w l ng d g s b} $mos_table {
         if {[lsearch -exact $channel_nets $net] < 0} {lappend channel_nets $net}
     }
 }
+foreach {prefix side model w l count top bottom g b} $stack_table {
+    foreach net [list $top $bottom $g $b] {
+        if {[lsearch -exact $channel_nets $net] < 0} {lappend channel_nets $net}
+    }
+}
 set channel_bottom [expr {$channel_top - $channel_pitch * ([llength $channel_nets] + 1)}]
 
 # A device of ng fingers is drawn as ng single-finger units side by side, each in its own guard
@@ -178,12 +188,28 @@ proc mos_units {name ng d g s b} {
     return $units
 }
 
-proc draw_mos {units model finger l x_start toward row_edge} {
+# A stack's units from the bottom up, so that each unit's source meets the next one's drain. The
+# inner nets are w1 upwards from the top, as in the schematic.
+proc stack_units {prefix count top bottom g b} {
+    set units {}
+    for {set k [expr {$count - 1}]} {$k >= 0} {incr k -1} {
+        set d [expr {$k == $count - 1 ? $bottom : "w[expr {$k + 1}]"}]
+        set s [expr {$k == 0 ? $top : "w$k"}]
+        lappend units [list ${prefix}$k $d $g $s $b]
+    }
+    return $units
+}
+
+# With chained set, each unit after the first takes its drain from the previous unit's source on
+# metal2, the first drain reaches the channel lead um to the left of its stub, and the last source
+# is left for the caller.
+proc draw_mos {units model finger l x_start toward row_edge {chained 0} {lead 0.0}} {
     set ring_x [expr {($l + 0.38) / 2.0 + 0.51}]
     set ring_y [expr {$finger / 2.0 + 0.59}]
     set cell [magic::gencell_makecell sg13g2::$model w $finger l $l nf 1 guard 1]
     set stub [expr {min(0.3, $finger - 0.06)}]
     set x [expr {$x_start + $ring_x + 1.2}]
+    set previous {}
     foreach unit $units {
         lassign $unit name d g s b
         set y [expr {$row_edge + $toward * (-$ring_y - 1.0)}]
@@ -191,11 +217,21 @@ proc draw_mos {units model finger l x_start toward row_edge} {
 
         set drain_x [expr {$x - $ring_x - 1.0}]
         rect metal2 $drain_x [expr {$y - $stub / 2.0}] [expr {$x - ($l + 0.38) / 2.0}] [expr {$y + $stub / 2.0}]
-        reach $d $toward metal2 $drain_x $y
+        if {$chained && $previous ne {}} {
+            lassign $previous previous_net previous_x
+            if {$previous_net ne $d} {error "$name does not continue the stack"}
+            rect metal2 $previous_x [expr {$y - $stub / 2.0}] $drain_x [expr {$y + $stub / 2.0}]
+        } elseif {$chained} {
+            rect metal2 [expr {$drain_x - $lead}] [expr {$y - $stub / 2.0}] $drain_x [expr {$y + $stub / 2.0}]
+            reach $d $toward metal2 [expr {$drain_x - $lead}] $y
+        } else {
+            reach $d $toward metal2 $drain_x $y
+        }
 
         set source_x [expr {$x + $ring_x + 1.0}]
         rect metal2 [expr {$x + ($l + 0.38) / 2.0}] [expr {$y - $stub / 2.0}] $source_x [expr {$y + $stub / 2.0}]
-        reach $s $toward metal2 $source_x $y
+        if {!$chained} {reach $s $toward metal2 $source_x $y}
+        set previous [list $s $source_x]
 
         # the far gate contact gets a stub too, since a short gate leaves its pad under the minimum area
         set gate_y [expr {$y + $toward * ($ring_y + 0.6)}]
@@ -219,6 +255,32 @@ proc draw_mos {units model finger l x_start toward row_edge} {
         set x [expr {$x + 2 * $ring_x + 2.4 + 1.5}]
     }
     return [expr {$x - $ring_x - 1.2 - 1.5}]
+}
+
+# The near tier runs from the bottom of the stack to its middle. The far tier is the upper half in
+# reverse, each unit with drain and source swapped, so both tiers end on the middle node at the
+# right. The far tier's first drain goes 1 um further left, clear of the near tier's drop.
+proc draw_stack {units model finger l x_start toward row_edge} {
+    set count [llength $units]
+    if {$count % 2} {error "a stack needs an even count to fold"}
+    set half [expr {$count / 2}]
+    set near [lrange $units 0 [expr {$half - 1}]]
+    set far {}
+    foreach unit [lreverse [lrange $units $half end]] {
+        lassign $unit name d g s b
+        lappend far [list $name $s $g $d $b]
+    }
+    if {[lindex $near end 3] ne [lindex $far end 3]} {error "the tiers do not meet"}
+
+    set ring_y [expr {$finger / 2.0 + 0.59}]
+    set tier_step [expr {2 * $ring_y + 3.9}]
+    set right [draw_mos $near $model $finger $l $x_start $toward $row_edge 1]
+    draw_mos $far $model $finger $l $x_start $toward [expr {$row_edge - $toward * $tier_step}] 1 1.0
+
+    set join_x [expr {$right - 0.2}]
+    set near_y [expr {$row_edge - $toward * ($ring_y + 1.0)}]
+    wire metal2 $join_x $near_y $join_x [expr {$near_y - $toward * $tier_step}] 0.15
+    return $right
 }
 
 # NPN ARRAY
@@ -443,6 +505,15 @@ foreach {name side model w l ng d g s b} $mos_table {
         set above_x [expr {[draw_mos $units $model [expr {$w / $ng}] $l $above_x -1 [expr {$channel_top + 1.5}]] + 1.5}]
     } else {
         set below_x [expr {[draw_mos $units $model [expr {$w / $ng}] $l $below_x 1 [expr {$channel_bottom - 1.5}]] + 1.5}]
+    }
+}
+
+foreach {prefix side model w l count top bottom g b} $stack_table {
+    set units [stack_units $prefix $count $top $bottom $g $b]
+    if {$side eq "up"} {
+        set above_x [expr {[draw_stack $units $model $w $l $above_x -1 [expr {$channel_top + 1.5}]] + 1.5}]
+    } else {
+        set below_x [expr {[draw_stack $units $model $w $l $below_x 1 [expr {$channel_bottom - 1.5}]] + 1.5}]
     }
 }
 

@@ -89,7 +89,7 @@ Test mode:
 
 | Block | Area | Source |
 |---|---|---|
-| bgr_core with both trim ladders, drawn | 0.231 mm² (1245 × 186 µm) | `make layout`, DRC clean and LVS matched in CI |
+| bgr_core with both trim ladders, drawn | 0.228 mm² (1251 × 183 µm) | `make layout`, DRC clean and LVS matched in CI |
 | trim_ctrl, placed and routed | 10,621 µm² of standard cells | CI, `flow` |
 
 The heater, slope detector, test mux, POR and level shifters are not drawn yet.

@@ -1,6 +1,6 @@
 # d_cosim runs stopping at the compare edge
 
-The state-loaded demonstration deck stopped with "Timestep too small" (on the VDDD source branch, on cmp or on slope_in) at the moment the controller's outputs changed for COMPARE, 1 ns after the clock edge.
+A state-loaded deck of the controller and the detector's slope path (a first demonstration of the cosimulation, since removed) stopped with "Timestep too small" (on the VDDD source branch, on cmp or on slope_in) at the moment the controller's outputs changed for COMPARE, 1 ns after the clock edge.
 
 ## Cause
 
@@ -10,7 +10,7 @@ The failure needs the slope return path (stand-in latch inverter and level_down)
 
 ## Fix
 
-The clock is now an analog pulse source with 1 ns edges, read into d_cosim through an adc bridge, so each clock edge is an analog breakpoint. Both demonstration runs complete with a 100 ns print step and no step limit. The adc bridges use one threshold (0.6 V) so that a clock edge never passes through an unknown state, which Verilog would count as a second rising edge.
+The clock is now an analog pulse source with 1 ns edges, read into d_cosim through an adc bridge, so each clock edge is an analog breakpoint. Both runs of that deck completed with a 100 ns print step and no step limit. The adc bridges use one threshold (0.6 V) so that a clock edge never passes through an unknown state, which Verilog would count as a second rising edge.
 
 ## Related start-up details
 

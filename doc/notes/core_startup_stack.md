@@ -6,8 +6,8 @@ The start-up pull-up is four 0.3u/100u HV PMOS in series, outside the kit's mode
 
 ## Cause
 
-Not found. The forty-device stack adds 39 internal nodes that sit at microamps or less while VDD ramps slowly, and the stop falls in that phase. The four-device stack runs at every corner with the same core.
+This stop was not reproduced. A 22-device stack stopped the same run at 0.80 ms, where the por's VDD detector trips and its NOR output good swings fast on a node with only gate loads. The device named in the message changed with the step limit. The design note "Start-up pull-up inside the model range" gives the runs.
 
 ## Status
 
-The four 100 µm devices are back, so the out-of-range pull-up stays open. Next candidates are a shorter stack of in-range devices with a narrower replica, or a different step setting on the 1 ms ramp, each to be run at all three corners and both ramps.
+The pull-up is now forty 0.3u/10u devices, folded into two tiers in the layout, and the por has a MIM on good. Both ramps run at every corner on the extracted core (design note "Start-up pull-up inside the model range").

@@ -33,7 +33,7 @@ The small pair and the weak-inversion mirrors set a large random offset. In 7 of
 
 ## Status
 
-The trial is not in the design. Its random offset is larger than the systematic error that it removes, each follower draws 20 uA in test mode, and its phase margin is 66 deg against 90 deg for the five-transistor follower. The five-transistor follower stays, and the tester-load row is listed in signoff/pending. A wide pair for the VREF and PTAT followers, in a subcircuit of its own with its own loop bench, is the next step.
+The trial is not in the design. Its random offset is larger than the systematic error that it removes, each follower draws 20 uA in test mode, and its phase margin is 66 deg against 90 deg for the five-transistor follower. The five-transistor follower has since been replaced by a two-stage follower with a wide pair for VREF and the PTAT node (see the note on two-stage followers for the tester's load).
 
 
 The macro bench `testmode_load` no longer runs to its end. With the earlier mux and a 1 us maximum step it stopped at 40 us on the pin buffer node en, and with a 0.2 us step it stopped at 700 us on a core HBT (its VREF window had already read -14.5 mV). With this follower it ran through at ss_cold, but it stopped at tt (at 100 us and 300 us in two runs) and at ff_hot (at 100 us), each at a pin edge on a core HBT or a pin node (trk_top, lad0).
