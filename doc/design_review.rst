@@ -278,16 +278,26 @@ Review after the drawn core
      - The start-up pull-up is HV PMOS at L = 100 um and the output cascode one 12 um finger, outside the models'
        range.
      - moderate
-     - Not built yet.
-     - ``startup_pullup_range`` in ``signoff/pending``.
+     - The pull-up is forty 0.3u/10u devices in series, folded in two tiers in the layout, with a release ratio
+       of 3.24 at ff, -40 C and 3.6 V (schematic). xpc_o has two 6 um fingers. The core is redrawn.
+     - ``tests/test_device_range.py`` (every HV device of analog/ inside the model range, seen failing on the old
+       pull-up); ``startup``, ``startup_offset`` (the row that fails with the pull-up removed, 81.5 %),
+       ``startup_vddd_late``, ``por_release``; bgr_core's DRC, LVS and extracted rows.
    * - R15
      - TEST reads VREF and the held sample 14.5 mV low into the tester's 10 Mohm.
      - moderate
-     - Not built yet.
-     - ``testmode_tester_load`` in ``signoff/pending``.
+     - Two-stage Miller followers biased only in test mode, with 120u/10u pairs on VREF and PTAT and the 8u/2u
+       pair kept on the held sample. The PTAT follower is switched off the core's PTAT node while TM is low. The
+       search bench's test steps run with 10 Mohm and 100 pF on TEST.
+     - Own rows ``mux_reading`` (VREF and PTAT, 30 samples, met) and ``mux_reading_hold`` (3.16 mV, listed),
+       ``mux_phase_margin`` (seen failing at -31 deg without the Miller capacitor), ``search_testmode``.
    * - R16
      - The level shifters are not shown to flip at the slow, cold, high-VDD and low-VDDD crossing, and the
        crossings table predates the Brokaw por and the extracted core.
      - moderate
-     - Not built yet.
-     - ``crossing_level_shifters`` and the crossing rows in ``signoff/pending``.
+     - A level-shifter bench runs at every crossing, with ss_cold_high at VDDD 1.08 V, and the shifters flip
+       within 4 ns. The crossings were run again, the detector's strobe delay became an RC of the preamp's own
+       devices, and the demonstration deck was removed. The datasheet gives VREF's dip when the detector's
+       capacitors first connect.
+     - ``make crossings`` (doc/crossings.md, one stopped 1 ms start-up listed as ``crossing_startup_stop``);
+       ``search`` prints the dip in its test chain.

@@ -33,9 +33,9 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 |---|---|---|
 | bgr_core | analog/bgr_core.spice | current-mode core, Q1 16 and Q2 128 unit npn13G2, cascoded PMOS mirror with rppd source degeneration, low-noise two-stage Miller op-amp, start-up, bias outputs; drawn in layout/bgr_core.tcl |
 | trim_ladder | analog/trim_ladder.spice | rppd R2 (fixed strips and five binary segments) with HV NMOS shorting switches, used twice |
-| slope_detector | analog/slope_detector.spice | 400 kohm RC filters, T-switch sample and hold on a 20 pF cmim, three-stage auto-zeroed preamp, latch |
+| slope_detector | analog/slope_detector.spice | 400 kohm RC filters, T-switch sample and hold on a 20 pF cmim, three-stage auto-zeroed preamp, latch strobed through an RC of the preamp's own devices |
 | heater_driver | analog/heater_driver.spice | regulated 93 mA sink into a 12 ohm rppd serpentine, EN gate, one-shot on heat_alive |
-| test_mux | analog/test_mux.spice | TM-enabled buffers on VREF, the held sample and R1's top, transmission gates to TEST |
+| test_mux | analog/test_mux.spice | two-stage followers biased only in test mode on VREF, the held sample and R1's top (switched off it while TM is low), transmission gates to TEST |
 | por | analog/por.spice | VDD power-on reset and VDDD-good detector |
 | level_up, level_down | analog/level_up.spice, analog/level_down.spice | VDDD to VDD shifters with a safe state, HV-input inverter on VDDD |
 | top | analog/kelvin_crest.spice | wires the blocks and the controller's pins |
@@ -47,7 +47,7 @@ controller on the chip's 1.2 V core supply (VDDD), which the specification does 
 The core and its two ladders are drawn, DRC clean and matched by LVS. Every bench of the macro that holds the core
 simulates its extracted netlist: Magic's extraction with each resistor body folded onto its strip by
 `layout/extracted.py`, which keeps 9.79 pF of Magic's 9.98 pF of wiring. Rows of blocks without a layout are judged
-on their schematics. The figures below come from the clean-clone run of make test at commit d384c21 on 2026-12-24
+on their schematics. The figures below come from the clean-clone run of make test at commit 7a5ba68 on 2026-12-24
 (its spec/table.md), except the model's, which are named in their rows. Each is at the three sign-off corners
 unless the row says otherwise.
 
@@ -57,21 +57,23 @@ unless the row says otherwise.
 | search lands on the swept flip, every corner | within 1 code | 0 at every corner (codes 16, 19 and 14) | extracted core | `search` |
 | test-mode steps at the codes next to the flip | 0 wrong | 0 | tt, extracted core | `search` |
 | decision noise, one compare through the vote (estimate from .noise) | at most 70 uV (stretch 40) | 61.2 uV worst (ff_hot), 43.7 to 61.2 | extracted core | `noise` |
-| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | 106 uV worst (ff_hot), 2 to 106, all 90 runs | schematic | `detector` |
-| detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 94 uV worst (ss_cold), 26 to 94 uV | schematic | `detector_long` |
-| detector error, isothermal at 27 C | at most 60 uV | 5 uV | schematic | `detector_isothermal` |
+| detector error, 100 ms hold at 70 C, 30 samples | at most 200 uV | 59 uV worst (ff_hot), 2 to 59, all 90 runs | schematic | `detector` |
+| detector error, 640 ms hold at 71 C, no mismatch | at most 200 uV | 94 uV worst (ss_cold), 38 to 94 uV | schematic | `detector_long` |
+| detector error, isothermal at 27 C | at most 60 uV | 17 uV | schematic | `detector_isothermal` |
 | box TC after trim at 20 and 35 C, worst sample | at most 40 ppm/C (stretch 25) | 16.19 ppm/C worst (ff_hot), 15.56 at tt and 14.13 at ss_cold, 200 samples a corner (outside CI, listed) | model, `signoff sim` on 2026-12-24 | `model` |
 | model against transistors, VREF(57 C) - VREF(27 C), worst code | at most 60 uV | 17.3 uV worst (ff_hot), 11.3 to 17.3 | model and extracted core, `signoff sim` on 2026-12-24 | `agreement` |
 | VDD current, heater and detector off | at most 16 uA (stretch 8) | 11.6 uA | tt, extracted core | `idle` |
 | DC PSRR, worst of codes 0 and 31 | at least 45 dB | 76.3 dB worst (ss_cold) | extracted core | `psrr` |
-| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.46 % worst (ss_cold, 10 us) | extracted core | `startup` |
+| VREF error 100 us after a 10 us or 1 ms ramp | at most 1 % | 0.47 % worst (ss_cold, 10 us) | extracted core | `startup` |
 | start-up with 2 mV of op-amp offset, either sign | at most 1 % | 0.021 % worst (ss_cold) | extracted core | `startup_offset` |
 | start-up with VDDD 1 ms late | at most 1 % | 0.010 % worst | extracted core | `startup_vddd_late` |
-| core loop phase margin, 20 pF | at least 60 deg | 81.8 deg worst (tt) | extracted core | `stability` |
-| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 81.3 deg worst (ff_hot) | extracted core | `stability` |
-| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.188 to 1.217 V | tt, extracted core | `core_op` |
+| core loop phase margin, 20 pF | at least 60 deg | 76.9 deg worst (ss_cold), 1.5 pF of the test mux on the PTAT node | extracted core | `stability` |
+| core loop at codes 0 and 31, 0 and 20 pF | at least 60 deg | 76.5 deg worst (ss_cold) | extracted core | `stability` |
+| core operating point, 30 mismatch samples | 1.1 to 1.3 V | 1.189 to 1.213 V | tt, extracted core | `core_op` |
 | heater loop phase margin | at least 60 deg | 89.2 deg worst | schematic | `heater_loop` |
-| test-mux followers, 10 and 100 pF | at least 60 deg | 90.9 deg worst | schematic | `mux_loop` |
+| test-mux followers, 10 and 100 pF | at least 60 deg | 73.8 deg worst (ff_hot, 100 pF) | schematic | `mux_loop` |
+| TEST against VREF and PTAT, 10 Mohm and 10 or 100 pF, 30 samples | at most 1 mV | 0.78 mV worst (tt) | schematic | `mux_reading` |
+| TEST against the held sample, same load, 30 samples | at most 1 mV | 3.11 mV worst (tt), listed | schematic | `mux_reading` |
 | heater off after the clock stops | at most 50 us | 23.6 us worst (ff_hot) | schematic | `heater` |
 | lowest node in the heater driver during HEAT | at least -0.3 V | -0.184 V worst (ss_cold) | schematic | `heater` |
 | highest node in the heater driver, less VDD | at most 0.3 V | 0.107 V worst (ss_cold) | schematic | `heater` |
@@ -85,23 +87,17 @@ unless the row says otherwise.
 | controller routing violations | 0 | 0 | stock OpenROAD flow | `flow` |
 | controller setup and hold slack, slow and fast corners, 5 % derate | at least 0 ns | 95.39 ns setup, 0.104 ns hold | stock OpenROAD flow | `flow` |
 
-The run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with 30 of 32 rows met and both planted
-faults of that run caught (the Miller capacitor and the early decision). The model's rows were not in that run. A
-second clean-clone run at commit cc397dd added the agreement bench and the model fault: 31 of 32 rows met
-(model_agreement 17.3 uV worst, as in the row above), all three planted faults of the macro caught, every other
-figure as above.
+The run ended SIGNOFF PASS for bgr_core and SIGNOFF OPEN for kelvin_crest, with 32 of 34 rows met (open:
+trimmed_box_tc, which runs outside CI, and mux_reading_hold, both listed) and all three planted faults of the macro
+caught. make test took 34 minutes and 201.5 core-minutes of CPU on 8 cores, against the 30 minutes and 180
+core-minutes that keep it inside CI's 120 minutes on a 2-core machine; `.ci/run` prints both, and the miss is listed
+(make_test_budget). The three clean-clone runs before the start-up, test-mux and strobe changes took 20 to 23
+minutes and 128 to 134 core-minutes. The search's test chain now watches VREF for 150 us after the first test STEP:
+it dips to 0.875, 0.898 and 0.858 V (tt, ss_cold, ff_hot) and is back within 1 % after 121, 148 and 97 us. The
+detector's own error in the test-mode steps fell from about +90 uV to -71 to +36 uV with the two-stage followers
+and the switched PTAT input.
 
-make test took 23 minutes and 133.7 core-minutes of CPU on 8 cores in the first run and 20 minutes and 127.7
-core-minutes in the second, against the 30 minutes and 180 core-minutes that keep it inside CI's 120 minutes on a
-2-core machine; `.ci/run` prints both. Each search took 14.6 to 14.9 minutes in the first run and 11.5 to 11.9 in
-the second, beside the 90 detector runs, and 9.0 to 9.7 minutes with `signoff sim` on a less loaded machine, at
-about 17 core-minutes a corner. The model's 600 runs take about 83 core-minutes, so they run outside CI
-(`make model`) until they fit (listed). The detector's own error in the search (live minus held at the compare,
-against the swept change) was at most 94.7 uV at tt, 149.5 uV at ss_cold and 107.4 uV at ff_hot, the largest in
-the test-mode steps. The test mux's hold buffer, whose input pair moves charge onto C_H as its tail follows the die
-temperature, is the cause (listed).
-
-The drawn core is 0.231 mm2 (231,060 um2 in the bgr_core run of the same make test). Its layout is in
+The drawn core is 0.228 mm2 (228,480 um2 in the bgr_core run of the same make test). Its layout is in
 doc/bgr_core_layout.png. Its own configuration judges the loop's phase margin on the folded netlist. The op-amp pair
 is interdigitated in groups of four.
 

@@ -50,9 +50,9 @@ VDDD may arrive up to 1 ms after VDD. The power-on reset holds the controller un
 | Start-up with 2 mV op-amp offset | 0.021 % worst | either sign, every corner | CI, `startup_offset`, extracted core |
 | Start-up with VDDD 1 ms late | 0.010 % worst | every corner | CI, `startup_vddd_late`, extracted core |
 | por_n release | 2.58 V worst | 1 ms VDD ramp | CI, `por_release`, extracted core |
-| Core loop phase margin | 81.3 ° worst | codes 0 and 31, 0 and 20 pF | CI, `stability`, extracted core |
+| Core loop phase margin | 76.5 ° worst | codes 0 and 31, 0 and 20 pF | CI, `stability`, extracted core |
 | Decision noise (an estimate from .noise) | 43.7 to 61.2 µV rms | one compare through the vote, every corner | CI, `noise` and `vote`, extracted core |
-| Detector error, 100 ms hold at 70 °C | 106 µV worst | 30 mismatch samples a corner, all 90 runs | CI at d384c21, `detector`, schematic |
+| Detector error, 100 ms hold at 70 °C | 59 µV worst | 30 mismatch samples a corner, all 90 runs | CI at 7a5ba68, `detector`, schematic |
 | Detector error, 640 ms hold at 71 °C | 94 µV worst | no mismatch | CI at d384c21, `detector_long`, schematic |
 | Heater off after a lost clock | 23.6 µs worst | from the last heat_alive edge, which toggles every 8 clock cycles of HEAT | CI at d384c21, `heater`, schematic |
 
@@ -83,7 +83,9 @@ Test mode:
 1. Raise TM in IDLE. A rising TM aborts a running search with the heater off.
 2. Set CODE_FORCE. The ladder takes it in IDLE and at each STEP edge, and the search never overrides it.
 3. Raise STEP. One step runs at the forced code and SLOPE gives its sign. STEP passes a two-cycle synchroniser, so a rising edge in the last 2 µs of a step is taken in IDLE and starts the next step. Wait for the step to end before the next rising edge.
-4. TEST carries VREF, the held sample or, with TRIM_START high, the PTAT node. The followers are specified into 10 MΩ with 10 to 100 pF. With the tester's 10 MΩ load the followers read about 15 mV low on the schematic, an open item in the pending list.
+4. TEST carries VREF, the held sample or, with TRIM_START high, the PTAT node. The followers are specified into 10 MΩ with 10 to 100 pF, and test mode draws about 26 µA more from VDD. VREF and the PTAT node read within 0.59 mV of their nodes over 30 mismatch samples at every corner. The held-sample follower keeps a small input pair, so that its gate charge does not disturb C_H, and it has 1.44 mV of random offset (one sigma, 3.16 mV worst of 30 samples). Allow 250 µs after a change of selection.
+
+The detector's hold and tap capacitors are empty after power-up. When they first connect (the first step of a search, or the first test step), VREF dips to 0.875 V and comes back within 1 % of its level 121 µs later (tt, `search` test chain, extracted core). The sample is taken 80 ms later, so the step's decision is not affected, but a load that uses VREF during the first step sees the dip.
 
 ## Area
 
