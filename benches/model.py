@@ -301,7 +301,7 @@ vdet vdd_det 0 {{vdd}}
 vlog vdd_log 0 {{vddd}}
 
 * CORE STAND-IN
-* vref and its tap from sources behind 800k, as the core drives them
+* vref and its tap from sources behind 800k, above the core's 321k output resistance
 vlive live 0 {live:.9f}
 rref live vref 800k
 cref vref 0 {VREF_LOAD}

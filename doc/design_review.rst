@@ -301,3 +301,9 @@ Review after the drawn core
        capacitors first connect.
      - ``make crossings`` (doc/crossings.md, one stopped 1 ms start-up listed as ``crossing_startup_stop``);
        ``search`` prints the dip in its test chain.
+   * - R17
+     - The datasheet named no VDD feed, yet through 0.8 ohm undecoupled the typical search lands one code high.
+       It gave VREF 800 kohm.
+     - moderate
+     - Datasheet gives the 0.2 ohm, 1 nF feed and R3's 321 kohm.
+     - ``search`` (its feed).

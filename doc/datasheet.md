@@ -17,7 +17,7 @@ Every figure below names its source. "CI" means the clean-clone run of make test
 | TM | in | VDDD | test mode; a rising edge aborts a search |
 | CODE_FORCE[4:0] | in | VDDD | forced code, registered in IDLE and at a STEP edge |
 | STEP | in | VDDD | with TM high, a rising edge runs one step at the forced code |
-| VREF | out | VDD | reference, about 800 kΩ output resistance, no DC load |
+| VREF | out | VDD | reference, about 320 kΩ output resistance set by R3 (321 kΩ in the netlist), no DC load |
 | CODE[4:0] | out | VDDD | latched code, mid-scale after power-on until DONE |
 | SLOPE | out | VDDD | sign of the last step, 1 for a rising VREF |
 | DONE | out | VDDD | the search has ended and CODE is latched |
@@ -28,6 +28,7 @@ Every figure below names its source. "CI" means the clean-clone run of make test
 | Parameter | Min | Typ | Max | Unit |
 |---|---|---|---|---|
 | VDD | 3.0 | 3.3 | 3.6 | V |
+| VDD source impedance, with 1 nF decoupling at the VDD pin | | | 0.2 | Ω |
 | VDDD (not listed in the specification; the controller's core supply) | 1.08 | 1.2 | 1.32 | V |
 | CLK | | 1 | | MHz |
 | VREF load capacitance | | | 20 | pF |
@@ -35,6 +36,8 @@ Every figure below names its source. "CI" means the clean-clone run of make test
 | Junction temperature, operation | -40 | | 100 | °C |
 
 VDDD may arrive up to 1 ms after VDD. The power-on reset holds the controller until both supplies are up.
+
+The VDD feed in the table is the one that the `search` bench uses. A higher impedance lets the heater's 93 mA turn-off step at the start of SETTLE disturb the compare, and through 0.8 Ω with no decoupling the typical search was seen to land one code above the flip (whole macro at tt and 27 °C, extracted core).
 
 ## Performance
 
@@ -73,7 +76,7 @@ A search with no noise spends five steps more than a single-compare search, beca
 
 Self-trim:
 
-1. Hold the die at an ambient of 20 to 35 °C with VDD, VDDD and CLK applied, EN high and TM low.
+1. Hold the die at an ambient of 20 to 35 °C with VDD (fed as in the operating conditions), VDDD and CLK applied, EN high and TM low.
 2. Raise TRIM_START in IDLE. The search starts at code 0.
 3. Wait for DONE, at most the trim time above for the chosen WAIT.
 4. Read CODE and SLOPE. DONE with CODE = 31 and SLOPE = 1, or with CODE = 0 and SLOPE = 0, means that the flip lies outside the range, and the part is binned as a failure.

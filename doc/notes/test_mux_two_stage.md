@@ -28,7 +28,7 @@ The long loads put about 3 pF on their gate node, and its pole lies below the lo
 
 All three followers run while TM is high, and the mux then draws about 26 uA from VDD (three 8 uA second stages, three 0.25 uA tails and the 1 uA bias diode) besides the core's 1 uA into ib. With TM low the mux draws only leakage.
 
-The wide pairs load their nodes by about 1.4 pF, mostly to their wells on VDD. The PTAT node is an input of the core's op-amp, so the `stability` deck was run at every corner with 1.5 pF added on that node. The core's worst margin then drops from 81.3 to 76.7 deg. A first NMOS switch in front of each wide pair, with no parking device, was tried and removed. Its floating inner node drew current from VREF through the core's 800 kohm, and the `detector` bench read -510 uV at TEST low and stopped on a time step at node vref in two of four samples. The PTAT switch below parks its inner node.
+The wide pairs load their nodes by about 1.4 pF, mostly to their wells on VDD. The PTAT node is an input of the core's op-amp, so the `stability` deck was run at every corner with 1.5 pF added on that node. The core's worst margin then drops from 81.3 to 76.7 deg. A first NMOS switch in front of each wide pair, with no parking device, was tried and removed. Its floating inner node drew current from VREF through the 800 kohm that stands in for the core in that bench, and the `detector` bench read -510 uV at TEST low and stopped on a time step at node vref in two of four samples. The PTAT switch below parks its inner node.
 
 The mux benches use KLU. With Sparse 1.3, every stepping method fails at ss_cold on the long load stacks, and the transient operating point that follows stops before the 100 pF load has charged.
 
